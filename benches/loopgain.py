@@ -27,15 +27,21 @@ def return_ratio(voltage_forward, voltage_return, current_forward, current_retur
     return (tv * ti - 1) / (2 + tv + ti)
 
 
+def wrapped(degrees):
+    return 180 - np.mod(180 - degrees, 360)
+
+
 def phase_margins(frequency, loop):
     magnitude = np.abs(loop)
+    # where the unwrapped phase starts depends on the first sample, so a margin read from it can
+    # be a turn away and is wrapped to (-180, 180]
     phase = np.unwrap(np.angle(loop))
     margins = []
     for k in np.nonzero((magnitude[:-1] >= 1) & (magnitude[1:] < 1))[0]:
         share = np.log(magnitude[k]) / (np.log(magnitude[k]) - np.log(magnitude[k + 1]))
         crossing = np.exp(np.log(frequency[k]) + share * np.log(frequency[k + 1] / frequency[k]))
         at_crossing = phase[k] + share * (phase[k + 1] - phase[k])
-        margins.append((crossing, 180 + np.degrees(at_crossing)))
+        margins.append((crossing, float(wrapped(180 + np.degrees(at_crossing)))))
     if not margins:
         raise ValueError("the loop gain never falls through 1 in the swept range")
     return margins

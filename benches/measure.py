@@ -225,10 +225,53 @@ def pulse(t, out, t0, vin=None, tail=None, window=20e-9, band=1e-3):
     if (vin is None) != (tail is None):
         raise MeasureError("in and tail come together")
     if vin is not None:
-        _, vin, tail = _check(t, vin, tail)
-        figures["in_tail_mv"] = float(np.min(vin - tail)) * 1e3
-        figures["tail_mv"] = float(np.min(tail)) * 1e3
+        tails = list(tail) if isinstance(tail, (list, tuple)) else [tail]
+        _, vin, *tails = _check(t, vin, *tails)
+        # the input device of the pair sits on the first tail
+        figures["in_tail_mv"] = float(np.min(vin - tails[0])) * 1e3
+        figures["tail_mv"] = float(min(np.min(v) for v in tails)) * 1e3
     return figures
+
+
+def read_values(path, names):
+    """Read `name = number` lines; every name asked for must appear once with a number."""
+    try:
+        with open(path) as handle:
+            lines = handle.read().splitlines()
+    except OSError as error:
+        raise MeasureError(f"{path}: cannot read ({error.strerror})") from None
+    values = {}
+    for number, line in enumerate(lines, start=1):
+        if not line.strip():
+            continue
+        name, equals, text = line.partition("=")
+        name = name.strip()
+        if not equals or not name:
+            raise MeasureError(f"{path}:{number}: not a `name = number` line: {line.strip()[:60]!r}")
+        if name in values:
+            raise MeasureError(f"{path}:{number}: {name} given twice")
+        try:
+            values[name] = spice_number(text)
+        except MeasureError:
+            raise MeasureError(f"{path}:{number}: {name} is not a number: {text.strip()[:40]!r}") from None
+    missing = [name for name in names if name not in values]
+    if missing:
+        raise MeasureError(f"{path}: lacks " + ", ".join(missing))
+    return {name: values[name] for name in names}
+
+
+def full_code_rest(path, code=255, reference_code=20):
+    """Tail voltage in mV and DAC output current in nA at full code, and the current's
+    deviation in % from the code times the LSB that the reference code shows."""
+    values = read_values(path, ["tail_low_v", "tail_current_a", "tail_current_20_a"])
+    if values["tail_current_a"] <= 0 or values["tail_current_20_a"] <= 0:
+        raise MeasureError(f"{path}: the DAC outputs sink no current")
+    expected = values["tail_current_20_a"] * code / reference_code
+    return {
+        "tail_255_mv": values["tail_low_v"] * 1e3,
+        "tail_255_na": values["tail_current_a"] * 1e9,
+        "tail_255_deviation_pct": (values["tail_current_a"] / expected - 1) * 100,
+    }
 
 
 def linearity(electrons, gains, low=1000, high=4000, full_scale=4000):
@@ -356,9 +399,12 @@ def _vectors(path, counts):
 
 
 def _run_pulse(args):
-    t, vectors = _vectors(args.file, (1, 3))
-    vin, tail = (vectors[1], vectors[2]) if len(vectors) == 3 else (None, None)
-    return pulse(t, vectors[0], args.t0, vin, tail, window=args.window, band=args.band)
+    t, vectors = _vectors(args.file, (1, 3, 4))
+    vin, tail = (vectors[1], vectors[2:]) if len(vectors) > 1 else (None, None)
+    figures = pulse(t, vectors[0], args.t0, vin, tail, window=args.window, band=args.band)
+    if args.full_code:
+        figures.update(full_code_rest(resolve_path(args.full_code)))
+    return figures
 
 
 def _run_linearity(args):
@@ -366,7 +412,7 @@ def _run_linearity(args):
     for item in args.points:
         if "=" in item:
             count, path = item.split("=", 1)
-            t, vectors = _vectors(path, (1, 3))
+            t, vectors = _vectors(path, (1, 3, 4))
             if args.t0 is None:
                 raise MeasureError("waveform points need --t0")
             electrons.append(spice_number(count))
@@ -410,7 +456,7 @@ def _run_startup(args):
 
 
 def _run_enc(args):
-    t, vectors = _vectors(args.pulse_file, (1, 3))
+    t, vectors = _vectors(args.pulse_file, (1, 3, 4))
     gain = pulse_gain(t, vectors[0], args.t0, window=args.window)
     frequency, densities = _vectors(args.noise_file, (1,))
     rms = integrated_noise(frequency, densities[0], args.fmin, args.fmax)
@@ -423,8 +469,9 @@ def _parser():
     commands = parser.add_subparsers(dest="command", required=True)
     number = spice_number
 
-    command = commands.add_parser("pulse", help="out [in tail] of a pulse run")
+    command = commands.add_parser("pulse", help="out [in tail_a [tail_b]] of a pulse run")
     command.add_argument("file")
+    command.add_argument("--full-code", help="rest point at full code: tail_low_v and tail_current_a")
     command.add_argument("--t0", type=number, required=True, help="injection start, s")
     command.add_argument("--window", type=number, default=20e-9, help="baseline window before t0, s")
     command.add_argument("--band", type=number, default=1e-3, help="return band, V")

@@ -9,8 +9,8 @@ import measure  # noqa: E402
 
 
 def main(data, picture, t0=1e-6):
-    t, (out, vin, tail) = measure._vectors(data, (3,))
-    figures = measure.pulse(t, out, t0, vin, tail)
+    t, (out, vin, *tails) = measure._vectors(data, (4,))
+    figures = measure.pulse(t, out, t0, vin, tails)
     for name in ("gain_mv", "peaking_ns", "return_ns"):
         print(f"{name} = {figures[name]:.4g}")
 
@@ -21,7 +21,7 @@ def main(data, picture, t0=1e-6):
     axes.axhline(0, color="0.6", linewidth=0.6)
     axes.set_xlabel("time after the charge arrives (ns)")
     axes.set_ylabel("out minus baseline (mV)")
-    axes.set_title("1000 electrons at 30 fF, code 20, tt (schematic)")
+    axes.set_title("1000 electrons at 30 fF, code 20, tt (extracted core)")
     axes.grid(alpha=0.3)
     figure.tight_layout()
     figure.savefig(picture)

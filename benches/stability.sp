@@ -2,11 +2,12 @@ livenc stability
 .include $ROOT/benches/lib/fixture.spice
 
 * the channel with its feedback opened between out and fb by the probe
-xcore in amp_out fb vref_k tail vbp vcp vcn vdd 0 csa_core
+xcore in amp_out fb vref_k tail_a tail_b deg_bias vbp vcp vcn vdd 0 csa_core
 xfollower amp_out out vbp_sf vdd 0 pmos_sf
 xbias iref trim0 trim1 trim2 trim3 trim4 vbp vcp vcn vbp_sf vbn_dac vdd 0 bias_trim
-xdac dac0 dac1 dac2 dac3 dac4 dac5 dac6 dac7 dac_test vbn_dac tail idac_mon vdd 0 dac8
-xwires in amp_out tail vbp vcp vcn vbp_sf vbn_dac out 0 channel_wires
+xdac dac0 dac1 dac2 dac3 dac4 dac5 dac6 dac7 dac_test vbn_dac tail_a tail_b deg_bias idac_mon
++ vdd 0 dac8
+xwires in amp_out tail_a tail_b deg_bias vbp vcp vcn vbp_sf vbn_dac out 0 channel_wires
 
 vprobe fb amp_out dc 0 ac 1
 iprobe 0 amp_out dc 0 ac 0

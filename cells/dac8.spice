@@ -1,64 +1,84 @@
-.subckt dac8 dac0 dac1 dac2 dac3 dac4 dac5 dac6 dac7 dac_test vbn_dac tail idac_mon vdd vss
+.subckt dac8_stack drain gate source body params: width=0.3u length=10u units=1
+XA drain gate a body sg13_lv_nmos w={width} l={length} m={units}
+XB a gate b body sg13_lv_nmos w={width} l={length} m={units}
+XC b gate source body sg13_lv_nmos w={width} l={length} m={units}
+.ends dac8_stack
+
+.subckt dac8 dac0 dac1 dac2 dac3 dac4 dac5 dac6 dac7 dac_test vbn_dac tail_a tail_b deg_bias
++ idac_mon vdd vss
 
 * unit cells
 * one unit is three 0.3u/10u devices in series, acting as one 0.3u/30u device (9 um2)
-* narrow and long so it sits near 1 nA at a usable gate voltage and keeps the tail light
-XU0A n0 vbn_dac u0a vss sg13_lv_nmos w=0.3u l=10u m=1
-XU0B u0a vbn_dac u0b vss sg13_lv_nmos w=0.3u l=10u m=1
-XU0C u0b vbn_dac vss vss sg13_lv_nmos w=0.3u l=10u m=1
-XU1A n1 vbn_dac u1a vss sg13_lv_nmos w=0.3u l=10u m=2
-XU1B u1a vbn_dac u1b vss sg13_lv_nmos w=0.3u l=10u m=2
-XU1C u1b vbn_dac vss vss sg13_lv_nmos w=0.3u l=10u m=2
-XU2A n2 vbn_dac u2a vss sg13_lv_nmos w=0.3u l=10u m=4
-XU2B u2a vbn_dac u2b vss sg13_lv_nmos w=0.3u l=10u m=4
-XU2C u2b vbn_dac vss vss sg13_lv_nmos w=0.3u l=10u m=4
-XU3A n3 vbn_dac u3a vss sg13_lv_nmos w=0.3u l=10u m=8
-XU3B u3a vbn_dac u3b vss sg13_lv_nmos w=0.3u l=10u m=8
-XU3C u3b vbn_dac vss vss sg13_lv_nmos w=0.3u l=10u m=8
-XU4A n4 vbn_dac u4a vss sg13_lv_nmos w=0.3u l=10u m=16
-XU4B u4a vbn_dac u4b vss sg13_lv_nmos w=0.3u l=10u m=16
-XU4C u4b vbn_dac vss vss sg13_lv_nmos w=0.3u l=10u m=16
-XU5A n5 vbn_dac u5a vss sg13_lv_nmos w=0.3u l=10u m=32
-XU5B u5a vbn_dac u5b vss sg13_lv_nmos w=0.3u l=10u m=32
-XU5C u5b vbn_dac vss vss sg13_lv_nmos w=0.3u l=10u m=32
-XU6A n6 vbn_dac u6a vss sg13_lv_nmos w=0.3u l=10u m=64
-XU6B u6a vbn_dac u6b vss sg13_lv_nmos w=0.3u l=10u m=64
-XU6C u6b vbn_dac vss vss sg13_lv_nmos w=0.3u l=10u m=64
-XU7A n7 vbn_dac u7a vss sg13_lv_nmos w=0.3u l=10u m=128
-XU7B u7a vbn_dac u7b vss sg13_lv_nmos w=0.3u l=10u m=128
-XU7C u7b vbn_dac vss vss sg13_lv_nmos w=0.3u l=10u m=128
+* narrow and long so that it sits near 1 nA at a usable gate voltage
+XU0 unit0 vbn_dac vss vss dac8_stack width=0.3u length=10u units=1
+XU1 unit1 vbn_dac vss vss dac8_stack width=0.3u length=10u units=2
+XU2 unit2 vbn_dac vss vss dac8_stack width=0.3u length=10u units=4
+XU3 unit3 vbn_dac vss vss dac8_stack width=0.3u length=10u units=8
+XU4 unit4 vbn_dac vss vss dac8_stack width=0.3u length=10u units=16
+XU5 unit5 vbn_dac vss vss dac8_stack width=0.3u length=10u units=32
+XU6 unit6 vbn_dac vss vss dac8_stack width=0.3u length=10u units=64
+XU7 unit7 vbn_dac vss vss dac8_stack width=0.3u length=10u units=128
 
 * bit switches
 * three minimum devices in series: one alone leaks 0.16 nA at ff_hot with its gate at 0 V, three leak 0.045 nA
-XS0A common dac0 s0a vss sg13_lv_nmos w=0.15u l=0.13u
-XS0B s0a dac0 s0b vss sg13_lv_nmos w=0.15u l=0.13u
-XS0C s0b dac0 n0 vss sg13_lv_nmos w=0.15u l=0.13u
-XS1A common dac1 s1a vss sg13_lv_nmos w=0.15u l=0.13u
-XS1B s1a dac1 s1b vss sg13_lv_nmos w=0.15u l=0.13u
-XS1C s1b dac1 n1 vss sg13_lv_nmos w=0.15u l=0.13u
-XS2A common dac2 s2a vss sg13_lv_nmos w=0.15u l=0.13u
-XS2B s2a dac2 s2b vss sg13_lv_nmos w=0.15u l=0.13u
-XS2C s2b dac2 n2 vss sg13_lv_nmos w=0.15u l=0.13u
-XS3A common dac3 s3a vss sg13_lv_nmos w=0.15u l=0.13u
-XS3B s3a dac3 s3b vss sg13_lv_nmos w=0.15u l=0.13u
-XS3C s3b dac3 n3 vss sg13_lv_nmos w=0.15u l=0.13u
-XS4A common dac4 s4a vss sg13_lv_nmos w=0.15u l=0.13u
-XS4B s4a dac4 s4b vss sg13_lv_nmos w=0.15u l=0.13u
-XS4C s4b dac4 n4 vss sg13_lv_nmos w=0.15u l=0.13u
-XS5A common dac5 s5a vss sg13_lv_nmos w=0.15u l=0.13u
-XS5B s5a dac5 s5b vss sg13_lv_nmos w=0.15u l=0.13u
-XS5C s5b dac5 n5 vss sg13_lv_nmos w=0.15u l=0.13u
-XS6A common dac6 s6a vss sg13_lv_nmos w=0.15u l=0.13u
-XS6B s6a dac6 s6b vss sg13_lv_nmos w=0.15u l=0.13u
-XS6C s6b dac6 n6 vss sg13_lv_nmos w=0.15u l=0.13u
-XS7A common dac7 s7a vss sg13_lv_nmos w=0.15u l=0.13u
-XS7B s7a dac7 s7b vss sg13_lv_nmos w=0.15u l=0.13u
-XS7C s7b dac7 n7 vss sg13_lv_nmos w=0.15u l=0.13u
+XS0 sum dac0 unit0 vss dac8_stack width=0.15u length=0.13u units=1
+XS1 sum dac1 unit1 vss dac8_stack width=0.15u length=0.13u units=1
+XS2 sum dac2 unit2 vss dac8_stack width=0.15u length=0.13u units=1
+XS3 sum dac3 unit3 vss dac8_stack width=0.15u length=0.13u units=1
+XS4 sum dac4 unit4 vss dac8_stack width=0.15u length=0.13u units=1
+XS5 sum dac5 unit5 vss dac8_stack width=0.15u length=0.13u units=1
+XS6 sum dac6 unit6 vss dac8_stack width=0.15u length=0.13u units=1
+XS7 sum dac7 unit7 vss dac8_stack width=0.15u length=0.13u units=1
+
+* output mirrors
+* the units sink from a PMOS diode, so their drains never load the tails; the NMOS outputs are
+* the only DAC devices on the tails
+XPD sum sum vdd vdd sg13_lv_pmos w=3u l=6u
+XPO copy sum vdd vdd sg13_lv_pmos w=3u l=6u
+
+* a long NMOS would rest at a Vgs of only 30 to 60 mV and a plain diode of it would sit in its
+* linear region, so the NMOS mirror is built of short devices, 24 in series for the rout and
+* for 11 um2 of gate an output, with no more drain on the tail than twelve in series
+XNDA copy copy nd_1 vss dac8_stack width=0.3u length=0.13u units=24
+XNDB nd_1 copy nd_2 vss dac8_stack width=0.3u length=0.13u units=24
+XNDC nd_2 copy nd_3 vss dac8_stack width=0.3u length=0.13u units=24
+XNDD nd_3 copy nd_4 vss dac8_stack width=0.3u length=0.13u units=24
+XNDE nd_4 copy nd_5 vss dac8_stack width=0.3u length=0.13u units=24
+XNDF nd_5 copy nd_6 vss dac8_stack width=0.3u length=0.13u units=24
+XNDG nd_6 copy nd_7 vss dac8_stack width=0.3u length=0.13u units=24
+XNDH nd_7 copy vss vss dac8_stack width=0.3u length=0.13u units=24
+XOAA out_a copy oa_1 vss dac8_stack width=0.3u length=0.13u units=12
+XOAB oa_1 copy oa_2 vss dac8_stack width=0.3u length=0.13u units=12
+XOAC oa_2 copy oa_3 vss dac8_stack width=0.3u length=0.13u units=12
+XOAD oa_3 copy oa_4 vss dac8_stack width=0.3u length=0.13u units=12
+XOAE oa_4 copy oa_5 vss dac8_stack width=0.3u length=0.13u units=12
+XOAF oa_5 copy oa_6 vss dac8_stack width=0.3u length=0.13u units=12
+XOAG oa_6 copy oa_7 vss dac8_stack width=0.3u length=0.13u units=12
+XOAH oa_7 copy vss vss dac8_stack width=0.3u length=0.13u units=12
+XOBA out_b copy ob_1 vss dac8_stack width=0.3u length=0.13u units=12
+XOBB ob_1 copy ob_2 vss dac8_stack width=0.3u length=0.13u units=12
+XOBC ob_2 copy ob_3 vss dac8_stack width=0.3u length=0.13u units=12
+XOBD ob_3 copy ob_4 vss dac8_stack width=0.3u length=0.13u units=12
+XOBE ob_4 copy ob_5 vss dac8_stack width=0.3u length=0.13u units=12
+XOBF ob_5 copy ob_6 vss dac8_stack width=0.3u length=0.13u units=12
+XOBG ob_6 copy ob_7 vss dac8_stack width=0.3u length=0.13u units=12
+XOBH ob_7 copy vss vss dac8_stack width=0.3u length=0.13u units=12
+
+* degeneration bias
+* two units mirrored into deg_bias feed the replicas in the pair; one more unit on each tail
+* takes back the 1 nA that each replica adds there
+XUDEG deg_sink vbn_dac vss vss dac8_stack width=0.3u length=10u units=2
+XPDEG deg_sink deg_sink vdd vdd sg13_lv_pmos w=1u l=6u
+XPDEGO deg_bias deg_sink vdd vdd sg13_lv_pmos w=1u l=6u
+XURA tail_a vbn_dac vss vss dac8_stack width=0.3u length=10u units=1
+XURB tail_b vbn_dac vss vss dac8_stack width=0.3u length=10u units=1
 
 * test steering
-* minimum switches, 255 nA drops about 5 mV across either
-XTAIL tail test_b common vss sg13_lv_nmos w=0.15u l=0.13u
-XMON idac_mon dac_test common vss sg13_lv_nmos w=0.15u l=0.13u
+* minimum switches, 128 nA drops about 2 mV across each
+XTA tail_a test_b out_a vss sg13_lv_nmos w=0.15u l=0.13u
+XTB tail_b test_b out_b vss sg13_lv_nmos w=0.15u l=0.13u
+XMA idac_mon dac_test out_a vss sg13_lv_nmos w=0.15u l=0.13u
+XMB idac_mon dac_test out_b vss sg13_lv_nmos w=0.15u l=0.13u
 
 * select inverter
 XINVP test_b dac_test vdd vdd sg13_lv_pmos w=0.15u l=0.13u

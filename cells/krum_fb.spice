@@ -1,23 +1,37 @@
-.subckt krum_fb in fb vref_k tail vdd vss
+.subckt krum_fb in fb vref_k tail_a tail_b deg_bias vdd vss
 
-* feedback capacitor, 1.8 um square for 5.15 fF and 31 mV per 1000 electrons
-XCF in fb cap_cmim w=1.8u l=1.8u
+* feedback capacitor, 1.7 um square for 4.6 fF; the top plate's exit and the wiring add about
+* 0.6 fF between in and fb, for near 5.2 fF in all
+XCF in fb cap_cmim w=1.7u l=1.7u
 
-* pair
-* long and wide in weak inversion, so the tail sits only a small Vgs below vref_k
+* pair on split tails, each sunk by half of the DAC
+* long and wide in weak inversion, so the tails sit only a small Vgs below vref_k
 * 16 um2 each keeps the offset near 1 mV
-XMK1 in vref_k tail vss sg13_lv_nmos w=4u l=4u
-XMK2 md fb tail vss sg13_lv_nmos w=4u l=4u
+XMK1 in vref_k tail_a vss sg13_lv_nmos w=4u l=4u
+XMK2 md fb tail_b vss sg13_lv_nmos w=4u l=4u
 
-* diode and compensation copy, one to one, 8 um2 each for a copy within about 2 %
-XMD md md vdd vdd sg13_lv_pmos w=2u l=4u
-XMC in md vdd vdd sg13_lv_pmos w=2u l=4u
+* degeneration between the tails
+* MR carries no rest current; its gate sits one replica Vgs above the tails, so at Vds = 0 it
+* conducts 23 times the 1 nA of each replica over UT, near 1.1 MOhm, and holds the pair's
+* transconductance under about 0.7 uS at high codes where the loop would otherwise ring
+XMR tail_a deg_bias tail_b vss sg13_lv_nmos w=3.5u l=0.5u
+XMRA deg_bias deg_bias tail_a vss sg13_lv_nmos w=0.15u l=0.5u
+XMRB deg_bias deg_bias tail_b vss sg13_lv_nmos w=0.15u l=0.5u
 
-* lead capacitor of 12 fF
-* it cancels the pole of the tail, about 20 fF with the DAC switches, which would otherwise ring
-XCL fb tail cap_cmim w=2.8u l=2.8u
+* lead capacitors, 6.3 fF and 18.9 fF
+* each moves its tail with fb about as far as it moves at low frequency at code 20, so the
+* tail capacitance of about 13 fF on each side does not delay the pair and ring with Cf; the
+* extra lead on tail_b also takes back charge that would reach Ch and return as undershoot
+XCLA fb tail_a cap_cmim w=2u l=2u
+XCLB fb tail_b cap_cmim w=3.5u l=3.5u
 
-* hold capacitor to vdd, 0.94 pF for a hold pole near 47 kHz at code 20
+* diode and compensation copy, one to one
+* long, narrow and near strong inversion: the low gm keeps the charge a pulse leaves on Ch from
+* returning as an undershoot above 1 mV, and 7.2 um2 each holds the copy within about 2 %
+XMD md md vdd vdd sg13_lv_pmos w=0.6u l=12u
+XMC in md vdd vdd sg13_lv_pmos w=0.6u l=12u
+
+* hold capacitor to vdd, 0.94 pF for a hold pole below 50 kHz at code 20
 XCH md vdd cap_cmim w=25u l=25u
 
 .ends krum_fb

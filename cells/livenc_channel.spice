@@ -1,20 +1,23 @@
 .subckt livenc_channel in out vref_k iref dac0 dac1 dac2 dac3 dac4 dac5 dac6 dac7
 + trim0 trim1 trim2 trim3 trim4 dac_test idac_mon vdd vss
 
-xcore in amp_out amp_out vref_k tail vbp vcp vcn vdd vss csa_core
+xcore in amp_out amp_out vref_k tail_a tail_b deg_bias vbp vcp vcn vdd vss csa_core
 xfollower amp_out out vbp_sf vdd vss pmos_sf
 xbias iref trim0 trim1 trim2 trim3 trim4 vbp vcp vcn vbp_sf vbn_dac vdd vss bias_trim
-xdac dac0 dac1 dac2 dac3 dac4 dac5 dac6 dac7 dac_test vbn_dac tail idac_mon vdd vss dac8
-xwires in amp_out tail vbp vcp vcn vbp_sf vbn_dac out vss channel_wires
+xdac dac0 dac1 dac2 dac3 dac4 dac5 dac6 dac7 dac_test vbn_dac tail_a tail_b deg_bias idac_mon vdd vss
++ dac8
+xwires in amp_out tail_a tail_b deg_bias vbp vcp vcn vbp_sf vbn_dac out vss channel_wires
 
 .ends livenc_channel
 
-.subckt channel_wires in amp_out tail vbp vcp vcn vbp_sf vbn_dac out vss
+.subckt channel_wires in amp_out tail_a tail_b deg_bias vbp vcp vcn vbp_sf vbn_dac out vss
 
-* the input runs from the bump over the amplifier, so it gets the largest share
-cw_in in vss 4f
+* the run from the bump to the core's input pin; the wire inside the core is extracted
+cw_in in vss 2f
 cw_amp_out amp_out vss 3f
-cw_tail tail vss 1.5f
+cw_tail_a tail_a vss 1.5f
+cw_tail_b tail_b vss 1.5f
+cw_deg_bias deg_bias vss 1f
 cw_vbp vbp vss 2f
 cw_vcp vcp vss 2f
 cw_vcn vcn vss 2f

@@ -17,6 +17,30 @@ def two_pole(frequency, gain, first_pole, second_pole):
     return gain / ((1 + s / (2 * np.pi * first_pole)) * (1 + s / (2 * np.pi * second_pole)))
 
 
+def rational(frequency, gain, zeros, poles):
+    s = 2j * np.pi * frequency
+    loop = gain * np.ones_like(s)
+    for zero in zeros:
+        loop = loop * (1 + s / (2 * np.pi * zero))
+    for pole in poles:
+        loop = loop / (1 + s / (2 * np.pi * pole))
+    return loop
+
+
+def analytic_margin(gain, zeros, poles, low, high):
+    # unity crossing by bisection in log f, then the phase as a sum of arctangents
+    low, high = np.log(low), np.log(high)
+    for _ in range(100):
+        middle = (low + high) / 2
+        if abs(rational(np.exp(middle), gain, zeros, poles)) > 1:
+            low = middle
+        else:
+            high = middle
+    crossing = np.exp(low)
+    phase = sum(np.arctan(crossing / zero) for zero in zeros) - sum(np.arctan(crossing / pole) for pole in poles)
+    return crossing, 180 + np.degrees(phase)
+
+
 def test_two_pole_margin_matches_analysis():
     frequency = np.logspace(3, 11, 801)
     loop = two_pole(frequency, 1000, 1e4, 1e7)
@@ -46,6 +70,51 @@ def test_worst_of_two_crossings_in_either_order():
     assert loopgain.worst_margin(frequency, second)[0] < 1e6
 
 
+def test_margins_wrap_into_one_turn():
+    degrees = np.array([420.69, -300.0, 180.0, -180.0, 0.0, 540.0, -45.0])
+    assert loopgain.wrapped(degrees) == pytest.approx([60.69, 60.0, 180.0, 180.0, 0.0, 180.0, -45.0])
+
+
+def test_loop_read_a_turn_high():
+    # three poles below the sweep put the phase near -200 deg at 1 kHz, which reads as +160
+    frequency = np.logspace(3, 10, 1401)
+    zeros, poles = [2e3, 2e3], [100, 100, 100]
+    loop = rational(frequency, 2e5, zeros, poles)
+    assert np.degrees(np.angle(loop[0])) > 0
+    crossing, margin = loopgain.worst_margin(frequency, loop)
+    exact_crossing, exact_margin = analytic_margin(2e5, zeros, poles, 1e3, 1e10)
+    assert exact_margin == pytest.approx(85.77, abs=0.05)
+    assert crossing == pytest.approx(exact_crossing, rel=0.01)
+    assert margin == pytest.approx(exact_margin, abs=0.5)
+
+
+def test_loop_read_a_turn_low():
+    # three zeros below the sweep put the phase near +200 deg at 1 kHz, which reads as -160
+    frequency = np.logspace(3, 10, 1401)
+    gain, zeros, poles = 100 / 27000, [100, 100, 100], [3e3, 3e3, 3e3, 1e6, 1e6]
+    loop = rational(frequency, gain, zeros, poles)
+    assert np.degrees(np.angle(loop[0])) < 0
+    crossing, margin = loopgain.worst_margin(frequency, loop)
+    exact_crossing, exact_margin = analytic_margin(gain, zeros, poles, 1e3, 1e10)
+    assert exact_margin == pytest.approx(11.53, abs=0.05)
+    assert crossing == pytest.approx(exact_crossing, rel=0.01)
+    assert margin == pytest.approx(exact_margin, abs=0.5)
+
+
+@pytest.mark.parametrize("start", [-185.0, 185.0])
+@pytest.mark.parametrize("margin", [50.0, -30.0])
+def test_known_margin_from_a_start_beyond_half_a_turn(start, margin):
+    # -20 dB a decade through 1 at 1 MHz, and a phase linear in log f from the start to
+    # -180 + margin there; a start of -185 deg reads a turn high, one of +185 deg a turn low
+    frequency = np.logspace(3, 9, 601)
+    decades = np.log10(frequency / 1e6)
+    phase = start + (margin - 180 - start) * (decades + 3) / 3
+    loop = 10.0 ** -decades * np.exp(1j * np.radians(phase))
+    crossing, measured = loopgain.worst_margin(frequency, loop)
+    assert crossing == pytest.approx(1e6, rel=1e-6)
+    assert measured == pytest.approx(margin, abs=0.01)
+
+
 def test_no_crossing_is_an_error():
     frequency = np.logspace(3, 6, 31)
     with pytest.raises(ValueError):
@@ -65,9 +134,42 @@ def test_missing_and_garbled_tables_fail(tmp_path):
         loopgain.read_complex(str(short), 2)
 
 
+def probe_known_loop(folder):
+    shutil.copy(CASES / "loop_known.sp", folder)
+    subprocess.run(["ngspice", "-b", "loop_known.sp"], cwd=folder, check=True, capture_output=True)
+
+
+def run_script(folder):
+    script = Path(loopgain.__file__)
+    return subprocess.run([sys.executable, str(script), str(folder)], capture_output=True, text=True)
+
+
+def test_missing_or_garbled_injection_fails(tmp_path):
+    probe_known_loop(tmp_path)
+    assert run_script(tmp_path).returncode == 0
+
+    shutil.copy(CASES / "loop_current_garbled.txt", tmp_path / "loop_current.txt")
+    result = run_script(tmp_path)
+    assert result.returncode != 0
+    assert "loopgain:" in result.stderr and "phase_margin_deg" not in result.stdout
+
+    (tmp_path / "loop_current.txt").unlink()
+    result = run_script(tmp_path)
+    assert result.returncode != 0
+    assert "no such file" in result.stderr
+
+
+def test_sweeps_over_other_frequencies_fail(tmp_path):
+    probe_known_loop(tmp_path)
+    current = np.loadtxt(tmp_path / "loop_current.txt")
+    current[:, 0] *= 1.1
+    np.savetxt(tmp_path / "loop_current.txt", current)
+    with pytest.raises(ValueError):
+        loopgain.main(str(tmp_path))
+
+
 def test_probe_on_a_known_loop(tmp_path, capsys):
-    shutil.copy(CASES / "loop_known.sp", tmp_path)
-    subprocess.run(["ngspice", "-b", "loop_known.sp"], cwd=tmp_path, check=True, capture_output=True)
+    probe_known_loop(tmp_path)
     loopgain.main(str(tmp_path))
     figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
 

@@ -173,6 +173,59 @@ def test_pulse_in_tail_takes_each_minimum(early_is_pair):
     assert result["tail_mv"] == pytest.approx(170)
 
 
+@pytest.mark.parametrize("low_is_first", [True, False])
+def test_pulse_split_tails(low_is_first):
+    t = np.arange(0, 600e-9, 0.1e-9)
+    vin = np.full_like(t, 0.50)
+    high, low = np.full_like(t, 0.21), np.full_like(t, 0.19)
+    low[(t > 400e-9) & (t < 410e-9)] = 0.15
+    first, second = (low, high) if low_is_first else (high, low)
+
+    result = measure.pulse(t, double_exponential(t), T0, vin, [first, second])
+    assert result["tail_mv"] == pytest.approx(150)
+    # in minus tail is taken against the first tail only, where the input device sits
+    assert result["in_tail_mv"] == pytest.approx(310 if low_is_first else 290)
+
+
+def write_values(path, text):
+    Path(path).write_text(text)
+    return str(path)
+
+
+def test_full_code_rest_known_answer(tmp_path):
+    path = write_values(tmp_path / "full.txt",
+                        "tail_low_v = 0.0655\ntail_current_a = 2.3E-07\ntail_current_20_a = 2.0e-08\n")
+    result = measure.full_code_rest(path)
+    assert result["tail_255_mv"] == pytest.approx(65.5)
+    assert result["tail_255_na"] == pytest.approx(230)
+    assert result["tail_255_deviation_pct"] == pytest.approx(230 / 255 * 100 - 100)
+
+
+def test_full_code_rest_sign_of_the_deviation(tmp_path):
+    path = write_values(tmp_path / "full.txt",
+                        "tail_low_v = 0.1\ntail_current_a = 280n\ntail_current_20_a = 20n\n")
+    assert measure.full_code_rest(path)["tail_255_deviation_pct"] == pytest.approx(280 / 255 * 100 - 100)
+
+
+@pytest.mark.parametrize("text", [
+    "tail_low_v = 0.1\ntail_current_a = 2e-7\n",
+    "tail_low_v = 0.1\ntail_current_a = 2e-7\ntail_current_20_a = $&current_20\n",
+    "tail_low_v = 0.1\ntail_current_a 2e-7\ntail_current_20_a = 2e-8\n",
+    "tail_low_v = 0.1\ntail_low_v = 0.2\ntail_current_a = 2e-7\ntail_current_20_a = 2e-8\n",
+    "tail_low_v = 0.1\ntail_current_a = 0\ntail_current_20_a = 2e-8\n",
+    "",
+])
+def test_full_code_rest_refuses_bad_files(tmp_path, text):
+    path = write_values(tmp_path / "full.txt", text)
+    with pytest.raises(MeasureError):
+        measure.full_code_rest(path)
+
+
+def test_full_code_rest_missing_file(tmp_path):
+    with pytest.raises(MeasureError, match="cannot read"):
+        measure.full_code_rest(str(tmp_path / "absent.txt"))
+
+
 def test_pulse_needs_in_and_tail_together():
     t = np.arange(0, 600e-9, 0.1e-9)
     with pytest.raises(MeasureError):

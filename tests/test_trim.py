@@ -40,6 +40,17 @@ def test_header_rewritten_to_typical_keeps_seed():
     assert bench.rewrite_header(text) == expected
 
 
+def test_header_keeps_the_mismatch_libraries():
+    text = (CASES / "trim_header_ff_hot_seed3.sp").read_text()
+    expected = (CASES / "trim_header_typical_seed3.sp").read_text()
+    assert bench.rewrite_header(text) == expected
+
+
+def test_typical_header_is_left_as_it_is():
+    text = (CASES / "trim_header_tt_seed28.sp").read_text()
+    assert bench.rewrite_header(text) == text
+
+
 def test_header_without_mos_line_fails():
     text = (CASES / "trim_header_no_mos.sp").read_text()
     with pytest.raises(bench.BenchError):
@@ -90,3 +101,54 @@ def test_short_transient_fails(tmp_path):
     np.savetxt(path, np.column_stack([time, np.full_like(time, -255e-9)]))
     with pytest.raises(bench.BenchError):
         bench.read_current_na(path)
+
+
+def test_reading_takes_the_settled_quarter(tmp_path):
+    path = tmp_path / "step.txt"
+    time = np.linspace(0, bench.STOP_S, 201)
+    current = np.where(time < 0.4 * bench.STOP_S, -200e-9, -255e-9)
+    np.savetxt(path, np.column_stack([time, current]))
+    assert bench.read_current_na(path) == pytest.approx(255.0)
+
+
+def test_reading_with_vector_names(tmp_path):
+    path = write_trace(tmp_path / "fs.txt", 20.0)
+    path.write_text("time i(vhold)\n" + path.read_text())
+    assert bench.read_current_na(path) == pytest.approx(20.0)
+
+
+def test_reading_of_two_vectors_fails(tmp_path):
+    path = tmp_path / "two.txt"
+    time = np.linspace(0, bench.STOP_S, 201)
+    current = np.full_like(time, -255e-9)
+    np.savetxt(path, np.column_stack([time, current, time, current]))
+    with pytest.raises(bench.BenchError):
+        bench.read_current_na(path)
+
+
+def subcircuit_ports(path, name):
+    text = Path(path).read_text().replace("\n+", " ")
+    for line in text.splitlines():
+        fields = line.split()
+        if fields[:2] == [".subckt", name]:
+            return [field for field in fields[2:] if "=" not in field and field != "params:"]
+    raise AssertionError(f"no subcircuit {name} in {path}")
+
+
+def instance_nodes(deck_text, instance):
+    text = deck_text.replace("\n+", " ")
+    for line in text.splitlines():
+        fields = line.split()
+        if fields and fields[0] == instance:
+            return fields[1:-1], fields[-1]
+    raise AssertionError(f"no instance {instance} in the deck")
+
+
+@pytest.mark.parametrize("instance, cell", [("Xdac", "dac8"), ("Xbias", "bias_trim")])
+def test_deck_follows_the_port_lists(instance, cell):
+    cells = Path(__file__).resolve().parents[1] / "cells"
+    text = bench.deck("header.sp", "netlist.sp", [("fs", 255, bench.HOLD_V)], 16)
+    nodes, name = instance_nodes(text, instance)
+    ports = subcircuit_ports(cells / f"{cell}.spice", cell)
+    assert name == cell
+    assert nodes == [port if port != "vss" else "0" for port in ports]

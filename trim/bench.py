@@ -9,19 +9,26 @@ import numpy as np
 
 from trim.trim import code_for
 
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+import measure  # noqa: E402
+
 LSB_NA = 1.0
 CODES = 255
 MID_TRIM = 16
 HOLD_V = 0.20
+TAIL_V = 0.18
+DEG_BIAS_V = 0.33
 STOP_S = 100e-6
 STEP_S = 0.5e-6
 SETTLE_TOLERANCE = 2e-3
 
 MOS_LINE = re.compile(r"^(\s*\.lib\s+\S*cornerMOS(lv|hv)\.lib\s+)mos_(tt|ss|ff|sf|fs)(_mismatch|_stat)?\s*$", re.I)
-RES_LINE = re.compile(r"^(\s*\.lib\s+\S*cornerRES\.lib\s+)res_\w+\s*$", re.I)
-CAP_LINE = re.compile(r"^(\s*\.lib\s+\S*cornerCAP\.lib\s+)cap_\w+\s*$", re.I)
-HBT_LINE = re.compile(r"^(\s*\.lib\s+\S*cornerHBT\.lib\s+)hbt_\w+\s*$", re.I)
-DIO_LINE = re.compile(r"^(\s*\.lib\s+\S*cornerDIO\.lib\s+)dio_\w+\s*$", re.I)
+LIBRARY_LINES = [
+    ("res", re.compile(r"^(\s*\.lib\s+\S*cornerRES\.lib\s+)res_(typ|bcs|wcs)(_mismatch|_stat)?\s*$", re.I), "res_typ"),
+    ("cap", re.compile(r"^(\s*\.lib\s+\S*cornerCAP\.lib\s+)cap_(typ|bcs|wcs)(_mismatch|_stat)?\s*$", re.I), "cap_typ"),
+    ("hbt", re.compile(r"^(\s*\.lib\s+\S*cornerHBT\.lib\s+)hbt_(typ|bcs|wcs)(_mismatch|_stat)?\s*$", re.I), "hbt_typ"),
+    ("dio", re.compile(r"^(\s*\.lib\s+\S*cornerDIO\.lib\s+)dio_(tt|ss|ff)(_stat)?\s*$", re.I), "dio_tt"),
+]
 TEMP_LINE = re.compile(r"^\s*\.temp\s+\S+\s*$", re.I)
 VDD_LINE = re.compile(r"^\s*\.param\s+vdd\s*=\s*\S+\s*$", re.I)
 
@@ -31,7 +38,7 @@ class BenchError(Exception):
 
 
 def rewrite_header(text, need_res=True, need_cap=True):
-    found = {"mos lv": False, "res": False, "cap": False, "temp": False, "vdd": False}
+    found = dict.fromkeys(["mos lv", "res", "cap", "hbt", "dio", "temp", "vdd"], False)
     lines = []
     for line in text.splitlines():
         match = MOS_LINE.match(line)
@@ -39,25 +46,24 @@ def rewrite_header(text, need_res=True, need_cap=True):
             if match.group(2).lower() == "lv":
                 found["mos lv"] = True
             line = f"{match.group(1)}mos_tt{match.group(4) or ''}"
-        elif RES_LINE.match(line):
-            found["res"] = True
-            line = RES_LINE.match(line).group(1) + "res_typ"
-        elif CAP_LINE.match(line):
-            found["cap"] = True
-            line = CAP_LINE.match(line).group(1) + "cap_typ"
-        elif HBT_LINE.match(line):
-            line = HBT_LINE.match(line).group(1) + "hbt_typ"
-        elif DIO_LINE.match(line):
-            line = DIO_LINE.match(line).group(1) + "dio_tt"
         elif TEMP_LINE.match(line):
             found["temp"] = True
             line = ".temp 27"
         elif VDD_LINE.match(line):
             found["vdd"] = True
             line = ".param vdd=1.2"
+        else:
+            # the mismatch suffix stays, since a library without it draws no numbers for its devices
+            # and every later device would then take other draws than the sample held at the corner
+            for name, pattern, typical in LIBRARY_LINES:
+                match = pattern.match(line)
+                if match:
+                    found[name] = True
+                    line = match.group(1) + typical + (match.group(3) or "")
+                    break
         lines.append(line)
-    missing = [name for name, seen in found.items()
-               if not seen and (name != "res" or need_res) and (name != "cap" or need_cap)]
+    required = {"mos lv": True, "res": need_res, "cap": need_cap, "temp": True, "vdd": True}
+    missing = [name for name, needed in required.items() if needed and not found[name]]
     if missing:
         raise BenchError("header lacks the line(s) to rewrite: " + ", ".join(missing))
     return "\n".join(lines) + "\n"
@@ -103,10 +109,15 @@ def deck(header_path, netlist_path, cases, trim):
         "rtest test_in dac_test 1k",
         "vhold hold 0 {vhold}",
         "rhold idac_mon hold 1k",
-        "vtail tail_hold 0 0.2",
-        "rtail tail tail_hold 1k",
+        f"vtail_a tail_a_hold 0 {TAIL_V}",
+        "rtail_a tail_a tail_a_hold 1k",
+        f"vtail_b tail_b_hold 0 {TAIL_V}",
+        "rtail_b tail_b tail_b_hold 1k",
+        f"vdeg deg_hold 0 {DEG_BIAS_V}",
+        "rdeg deg_bias deg_hold 1k",
         "Xbias iref trim0 trim1 trim2 trim3 trim4 vbp vcp vcn vbp_sf vbn_dac vdd 0 bias_trim",
-        "Xdac dac0 dac1 dac2 dac3 dac4 dac5 dac6 dac7 dac_test vbn_dac tail idac_mon vdd 0 dac8",
+        "Xdac dac0 dac1 dac2 dac3 dac4 dac5 dac6 dac7 dac_test vbn_dac tail_a tail_b deg_bias idac_mon",
+        "+ vdd 0 dac8",
         ".save i(vhold)",
         ".control",
         "set num_threads=1",
@@ -120,37 +131,26 @@ def deck(header_path, netlist_path, cases, trim):
 def read_current_na(path):
     # the hold source sees the sink as a negative current; the reading is the mean
     # over the last quarter, and it must agree with the quarter before it
-    path = Path(path)
-    if not path.is_file():
-        raise BenchError(f"missing simulation output {path.name}")
-    rows = []
-    for number, line in enumerate(path.read_text().splitlines(), 1):
-        if not line.strip():
-            continue
-        fields = line.split()
-        try:
-            values = [float(field) for field in fields]
-        except ValueError:
-            raise BenchError(f"{path.name}:{number}: unparsable line") from None
-        if len(values) != 2 or not all(math.isfinite(v) for v in values):
-            raise BenchError(f"{path.name}:{number}: expected time and current")
-        rows.append(values)
-    if len(rows) < 20:
-        raise BenchError(f"{path.name}: too few points ({len(rows)})")
-    data = np.array(rows)
-    time, current = data[:, 0], -data[:, 1] * 1e9
-    if np.any(np.diff(time) <= 0) or time[-1] < 0.99 * STOP_S:
-        raise BenchError(f"{path.name}: transient did not reach {STOP_S} s")
+    name = Path(path).name
+    try:
+        time, vectors = measure.read_wrdata(str(path), minimum_rows=20)
+    except measure.MeasureError as error:
+        raise BenchError(str(error)) from None
+    if len(vectors) != 1:
+        raise BenchError(f"{name}: {len(vectors)} vectors, expected the hold current alone")
+    current = -vectors[0] * 1e9
+    if time[-1] < 0.99 * STOP_S:
+        raise BenchError(f"{name}: transient did not reach {STOP_S} s")
     late = time >= 0.75 * time[-1]
     early = (time >= 0.5 * time[-1]) & ~late
     if late.sum() < 5 or early.sum() < 5:
-        raise BenchError(f"{path.name}: too few points to judge settling")
+        raise BenchError(f"{name}: too few points to judge settling")
     late_mean = float(np.mean(current[late]))
     early_mean = float(np.mean(current[early]))
     if late_mean <= 0:
-        raise BenchError(f"{path.name}: no sink current ({late_mean:.4g} nA)")
+        raise BenchError(f"{name}: no sink current ({late_mean:.4g} nA)")
     if abs(late_mean - early_mean) > SETTLE_TOLERANCE * late_mean:
-        raise BenchError(f"{path.name}: not settled ({early_mean:.4g} then {late_mean:.4g} nA)")
+        raise BenchError(f"{name}: not settled ({early_mean:.4g} then {late_mean:.4g} nA)")
     return late_mean
 
 

@@ -4,7 +4,7 @@
 .lib cornerRES.lib res_typ
 .temp 27
 .param vdd=1.2
-.param tailv=0.2 test=0 b0=1 b1=0 b2=0 b3=0 b4=0 b5=0 b6=0 b7=0
+.param tailv=0.18 degv=0.33 monv=0.2 test=0 b0=1 b1=0 b2=0 b3=0 b4=0 b5=0 b6=0 b7=0
 .include ../../cells/bias_trim.spice
 .include ../../cells/dac8.spice
 .option method=gear reltol=1e-4
@@ -43,10 +43,15 @@ rdac5 d5 dac5 1k
 rdac6 d6 dac6 1k
 rdac7 d7 dac7 1k
 rtest dt dac_test 1k
-Xdac dac0 dac1 dac2 dac3 dac4 dac5 dac6 dac7 dac_test vbn_dac tail idac_mon vdd 0 dac8
-vtail tail_hold 0 {tailv}
-rtail tail tail_hold 1k
-vmon mon_hold 0 0.2
+Xdac dac0 dac1 dac2 dac3 dac4 dac5 dac6 dac7 dac_test vbn_dac tail_a tail_b deg_bias idac_mon
++ vdd 0 dac8
+vtail_a tail_a_hold 0 {tailv}
+rtail_a tail_a tail_a_hold 1k
+vtail_b tail_b_hold 0 {tailv}
+rtail_b tail_b tail_b_hold 1k
+vdeg deg_hold 0 {degv}
+rdeg deg_bias deg_hold 1k
+vmon mon_hold 0 {monv}
 rmon idac_mon mon_hold 1k
 
 * amplifier load and cascode into 0.35 V
@@ -70,7 +75,8 @@ echo "bias_supply_ua = $&@vdd[i]"
 print v(vbp) v(vcp) v(vcn) v(vbp_sf) v(vbn_dac)
 print i(vm4) v(m3d) v(m1d) i(vsf)
 
-* dac at codes 1, 20 and 255 into the tail, then into idac_mon
+* dac at codes 1, 20 and 255 into the tails, then into idac_mon
+* the tails also carry the always-on unit each, which the pair's replicas feed in the channel
 foreach code 1 20 255
   let bits = $code
   let k = 0
@@ -83,11 +89,32 @@ foreach code 1 20 255
   alterparam test = 0
   reset
   op
-  echo "code $code tail_na = $&i(vtail)"
+  let tail_a_na = -1e9 * i(vtail_a)
+  let tail_b_na = -1e9 * i(vtail_b)
+  let deg_bias_na = 1e9 * i(vdeg)
+  echo "code $code tail_a_na = $&tail_a_na tail_b_na = $&tail_b_na deg_bias_na = $&deg_bias_na"
   alterparam test = 1
   reset
   op
-  echo "code $code idac_mon_na = $&i(vmon)"
+  let mon_na = -1e9 * i(vmon)
+  let tail_a_na = -1e9 * i(vtail_a)
+  let tail_b_na = -1e9 * i(vtail_b)
+  echo "code $code idac_mon_na = $&mon_na tail_a_na = $&tail_a_na tail_b_na = $&tail_b_na"
+  set full_na = $&mon_na
 end
+
+* full scale at idac_mon held at 0.15 and 0.35 V, against the reading at 0.2 V
+alterparam test = 1
+alterparam monv = 0.15
+reset
+op
+let low_na = -1e9 * i(vmon)
+set low_na = $&low_na
+alterparam monv = 0.35
+reset
+op
+let high_na = -1e9 * i(vmon)
+let rout_error_pct = 100 * (high_na - $low_na) / $full_na
+echo "idac_mon_low_na = $low_na idac_mon_high_na = $&high_na rout_error_pct = $&rout_error_pct"
 .endc
 .end

@@ -1,4 +1,3 @@
-.include $ROOT/cells/csa_core.spice
 .include $ROOT/cells/livenc_channel.spice
 
 * codes and bench levels
