@@ -2,7 +2,7 @@ VENV := build/venv
 PYTHON := $(VENV)/bin/python3
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 CONFIG := signoff/livenc.toml
-BENCHES := pulse noise leakage linearity power stability startup trim
+BENCHES := pulse noise leakage linearity power stability stability_high_code startup trim
 
 .PHONY: setup typical test signoff timing crossings clean
 
@@ -13,18 +13,18 @@ $(VENV)/.done: requirements.txt
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 	touch $@
 
-typical: setup
+typical: setup layout
 	signoff sim $(CONFIG) pulse --corner tt --samples 0
 	$(PYTHON) benches/plot_pulse.py build/signoff/livenc.sim.pulse/spec/pulse/tt/pulse.txt doc/plots/pulse_tt.png
 
 test: setup
 	$(PYTHON) -m pytest -q tests
 
-signoff: setup
+signoff: setup layout
 	signoff run $(CONFIG)
 
 # one run of every bench at ss_cold, for the CPU-time budget
-timing: setup
+timing: setup layout
 	@mkdir -p build
 	@for bench in $(BENCHES); do \
 		start=$$(date +%s%N); \
@@ -34,13 +34,25 @@ timing: setup
 		echo "$$bench $$(( (end - start) / 1000000 )) ms exit $$status"; \
 	done
 
-# the shortest benches once at the crossings of the ranges, outside CI
-crossings: setup
+# the shortest benches once at the crossings of the ranges and of the passives, outside CI
+crossings: setup layout
 	signoff sim $(CONFIG) pulse --corner ff_hot --at vdd=1.14 --samples 0
 	signoff sim $(CONFIG) pulse --corner ss_cold --at vdd=1.26 --samples 0
 	signoff sim $(CONFIG) pulse --corner ss_cold --at temp=70 --samples 0
 	signoff sim $(CONFIG) pulse --corner ff_hot --at temp=0 --samples 0
 	signoff sim $(CONFIG) linearity --corner ss_cold --at temp=70 --samples 0
+	signoff sim benches/crossings/livenc_crossings.toml pulse stability_high_code \
+		--corner ff_passives_wcs,ss_passives_bcs --samples 0
+
+# the drawn core, with a Python that has the klayout module
+PYTHON_EXE ?= /opt/eda/bin/python3
+
+.PHONY: layout layout-plot
+layout:
+	$(PYTHON_EXE) layout/csa_core.py
+
+layout-plot: layout
+	$(PYTHON_EXE) layout/plot.py build/gds/csa_core.gds doc/plots/csa_core_layout.png
 
 clean:
 	rm -rf build
