@@ -94,3 +94,137 @@ expression in ``temper``. ngspice then turns it into a behavioural source, which
 is silent in .noise. The resistor is set at 27 C with a first-order temperature
 coefficient of 1/300.15 K, so its noise current stays 2 q Ileak at every
 temperature.
+
+Loop rings at high DAC codes
+----------------------------
+
+With one common tail the margin at 30 fF fell from 78 deg at code 20 to 0 deg
+at code 255 at tt and to -5 deg at ff_hot (stability deck at ``--at
+code=255``, schematic). Two causes add up. The pair's transconductance grows
+with Ip until the feedback is faster than the amplifier, and every connected
+unit adds its drain to the tail, which grew from about 30 fF at code 20 to
+about 120 fF at code 255. With an ideal DAC on the tail the margin was still
+only 8 to 12 deg, so the tail capacitance alone was not the cause. The tail
+is now split, with the degeneration device MR between the halves, and the DAC
+drives the two halves through a mirror. The code-255 margin is 48 to 66 deg at
+the three corners on the extracted core.
+
+Poly degeneration too slow
+--------------------------
+
+A 1 to 2 MOhm rhigh resistor between the split tails needs 400 to 700 um of
+0.5 um wide poly. The kit gives it 0.1 fF per um to the substrate, about 30 fF
+at each end, and the code-255 margin at ff_hot fell to -1 to -4 deg. MR, a
+weak-inversion device with no rest current, gives the same resistance with a
+few femtofarads.
+
+Split tails ring on their own capacitance
+-----------------------------------------
+
+With split tails and no lead capacitor the 1000-electron pulse undershot by
+5.2 mV at code 20 and returned after 322 ns at tt. Each tail carries about
+13 fF, and the pair only responds once its tail has moved through MR, which
+is the tail pole of the common tail again. A lead capacitor from fb to each
+tail, 4.6 fF to tail_a and 13.9 fF to tail_b, moves each tail with fb as far as
+it moves at low frequency at code 20.
+
+Hold undershoot above the return band
+-------------------------------------
+
+The degeneration raises the feedback resistance at code 20 from about 7 to
+about 8 MOhm. The charge that a pulse leaves on Ch returns through MC as an
+undershoot, which grew to 0.9 to 1.2 mV and held the output outside the 1 mV
+band for the hold time constant. MD and MC are now 0.6u/12u, near strong
+inversion, and their lower transconductance brings the undershoot on the
+schematic to 0.3 to 0.8 mV. On the extracted core it is 0.8 to 1.4 mV, and the
+return at ff_hot is about 380 ns.
+
+DAC mirror diode in its linear region
+-------------------------------------
+
+The first NMOS mirror of the DAC used 4u/6u devices. At ff_hot their threshold
+is so low that the diode rests at a Vgs of 30 to 60 mV, which is also its Vds,
+and the outputs gave 1.7 times the diode's current at code 20. A follower from
+a short device did not help, since it passes 2 nA at Vgs = 0 at ff_hot. The
+mirror is now built of 0.3u/0.13u devices, twelve in series, whose
+short-channel threshold lifts the diode's Vgs clear of its linear region.
+The pulse bench's rest point at code 255 then reads the DAC outputs 4 to 12 %
+below 255 / 20 times their code-20 current (tail_255_deviation_pct, schematic),
+the most at ss_cold, where the tails rest near 65 mV.
+
+Degeneration against baseline shift
+-----------------------------------
+
+MR carries half the leakage imbalance, so its resistance adds to the baseline
+shift at 5 nA. With MR at 3 um the shift at ff_hot was 27.2 mV and the code-255
+margin at ss_cold 50 deg, at 4.5 um the shift was 22.8 mV and the margin 38 deg
+(schematic). MR is 3.5 um, for 25.3 mV and 46 to 48 deg.
+
+Feedback capacitance grows in the drawing
+-----------------------------------------
+
+The first extraction of the drawn core gave 18.0 mV of gain at ss_cold against
+20.5 mV on the schematic. About 0.6 fF of the input's wiring, half of it the
+exit of Cf's top plate, lies between in and fb and adds to Cf. Cf is now drawn
+1.7 um square, 4.6 fF, so that the feedback capacitance in the extraction is
+about 5.2 fF again. The gain at ss_cold is 19.6 mV.
+
+Input wire coupled to the hold node
+-----------------------------------
+
+The first drawing ran the input track under Cf's bottom plate to the pin, and
+the input carried 8.1 fF of wiring, 3.7 fF of it to md. Cf now sits above the
+track, which keeps 1 um from md and 2 um from the capacitor plates, and the
+input carries 6.2 fF.
+
+Phase margin read a turn away
+-----------------------------
+
+The stability post-processing once printed 420.69 deg at ss_cold, cdet 0,
+code 255. numpy's unwrap starts from the angle of the first sample, so a loop
+whose phase already lies beyond 180 deg at 1 kHz read a turn off. Every margin
+is now wrapped into -180 to 180 deg.
+
+Trim made on another mismatch sample
+------------------------------------
+
+The trim bench rewrote its header to typical and dropped the ``_mismatch``
+suffix of the resistor, capacitor and HBT libraries. The MIM capacitors then
+drew no numbers in the typical run, and every device after them, all of dac8,
+took other draws than at the corner. Sample 28 read 255.5 nA when trimmed and
+247.9 nA in the same deck at tt. The rewrite now keeps every suffix.
+
+Trim weights off by about a unit
+--------------------------------
+
+Over 30 seeds the 16-unit trim group was off by 6.5 %, about one unit. All m
+copies of one kit instance share its length draw, and at 0.13 um that alone
+gives about 3.3 % for a group of any size. The trim units are now four
+parallel strings of 32 devices of 0.31u/0.13u, and each trim switch is a stack
+of eight, since a single one leaked 0.14 nA at ff_hot. The worst dac_lsb at tt
+fell from 3.6 to 1.7 % (trim bench, 30 samples, schematic).
+
+DAC operating point lost at ss_cold
+-----------------------------------
+
+In one or two of the 30 ss_cold samples ngspice's operating point failed at
+code 20, and its transient fallback left the node y of the DAC reference near
+0 V. The 4 nA branch then needs about 180 us to charge the 0.95 pF at y, so
+the trim bench read no current after its 100 us record and failed. A shunt of
+1e13 Ohm on every node (``rshunt``, 0.1 pA at 1 V) lets the operating point
+converge. A cascode from vcn under the PMOS diode, tried to hold the units'
+drains at the reference's drain voltage, brought the failures back and did
+not lower the worst dac_lsb, so it was taken out.
+
+Planted pair fault lost with the drawn core
+-------------------------------------------
+
+The channel's planted fault exchanged the pair's gates in cells/krum_fb.spice.
+Once csa_core is drawn, the channel simulates its extraction, and the drawing
+script takes its nets from that same schematic, so the patch either changes
+both or stops the drawing. A second fault that put both DAC outputs on tail_a
+was not caught either, since MR still carries MK2's current from tail_a. The
+channel's fault is now the degeneration bias drawn on the wrong node in dac8
+(tests/faults/degeneration_bias_open.patch), after which the pulse does not
+return within the 1.5 us record at tt. The drawn core has its own fault, the
+pair's drains exchanged in the layout, which lvs catches.

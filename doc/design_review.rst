@@ -3,8 +3,11 @@ Design review
 
 The channel plan was reviewed before any design work by reading the
 specification and the plan and working failing cases through them by hand.
-A second reading of the plan added case C1. The table keeps each case that
-held, its severity, the change made and the test or run that covers it.
+A second reading of the plan added case C1. The first channel in transistors
+was then reviewed from its netlists, benches and waveforms (cases L1 to L5),
+and the plan for the drawn core from the changed plan and the circuit (cases
+P1, P2 and P4). The table keeps each case that held, its severity, the change
+made and the test or run that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -32,8 +35,10 @@ held, its severity, the change made and the test or run that covers it.
        resistor in series with an inductance and rings with Cf at a damping
        of sqrt(n Cf / Ct). With Ct of 20 fF the output undershoots by about
        22 %, the return stretches and the ENC rises.
-     - Narrow DAC units and minimum switches keep Ct small, and a lead
-       capacitor from fb to the tail cancels the remaining tail pole.
+     - The DAC's units sink through a mirror, so only its two output
+       stacks sit on the tails, and a lead capacitor from fb to each tail
+       (4.6 fF to tail_a, 13.9 fF to tail_b) moves it with fb as far as it
+       moves at low frequency at code 20.
      - undershoot_mv from the pulse bench. The model_gain row and the model
        test of the damping are not built yet and stand in signoff/pending.
    * - R3
@@ -98,3 +103,77 @@ held, its severity, the change made and the test or run that covers it.
        0.24 V at ff_hot and 0.29 V at ss_cold.
      - The fixed window is covered as in R1. The replica stands in
        signoff/pending as ``review-vref_k-replica``.
+   * - L1
+     - serious
+     - At code 255 with 30 fF the pair's weak-inversion transconductance
+       puts the feedback time constant under the amplifier's rise time, and
+       each connected unit adds its drain to the tail. The margin fell to
+       about 0 deg at tt, and at ff_hot the channel oscillated after a pulse.
+     - The tail is split. MK1 and MK2 sit on tail_a and tail_b, each sunk by
+       half of the DAC, and MR between them carries no rest current. Its gate
+       sits one replica Vgs above the tails, so it acts as about 1.1 MOhm and
+       holds the pair's transconductance under about 0.7 uS at any code. No
+       tail voltage is spent and code 20 keeps its margin.
+     - The row stability_high_code of signoff/livenc.toml (codes 120 and 255,
+       cdet 0 and 30 fF, at least 45 deg at every corner) on the extracted
+       core. The locked stability row stays at code 20.
+   * - L2
+     - serious
+     - The unwrapped phase of a loop can start a turn away, so a margin read
+       360 deg high (420.69 deg once) lets a failing loop pass.
+     - benches/loopgain.py wraps every margin into -180 to 180 deg.
+     - tests/test_loopgain.py, with known loops whose phase starts a turn
+       high and a turn low.
+   * - L3
+     - minor
+     - After trim the full scale spread by +/-2.5 % at tt against +/-0.74 %
+       from the step alone, since each trim group of m short units carries
+       the width and length draws of one device.
+     - Each trim unit is four parallel strings of 32 devices of
+       0.31u/0.13u, so its weight carries 32 independent draws, and each
+       trim switch is a stack of eight. The 4 % aimed for at every corner is
+       not reached, since the corner drift of the new DAC mirror remains, and
+       it stands in signoff/pending as ``review-trim-weights``.
+     - The dac_lsb row over 30 samples at every corner, and the reported row
+       dac_full_scale_spread at tt.
+   * - L4
+     - minor
+     - Return at low codes exceeds 1 us, and the gain falls when the charge
+       arrives over 40 ns instead of 9 ns. Neither is a row.
+     - Datasheet curves of gain and return against the code and of gain
+       against the charge collection time.
+     - The datasheet runs, which stand in signoff/pending as ``datasheet``.
+   * - L5
+     - minor
+     - The passives crossed against the transistors had not been run.
+     - Two corners of their own, ff with res and cap wcs at 1.14 V and 70 C,
+       and ss with res and cap bcs at 1.26 V and 0 C, in
+       benches/crossings/livenc_crossings.toml.
+     - ``make crossings`` runs the pulse and stability_high_code benches
+       there. The README records the results.
+   * - P1
+     - serious
+     - The tail capacitance grows with the code, about 0.25 fF per connected
+       unit, so a fixed lead capacitor cancels the tail pole at one code only.
+     - The units sink from a PMOS diode near vdd and an NMOS mirror of two
+       output stacks drives the tails, so the tail capacitance no longer
+       depends on the code.
+     - stability_high_code at codes 120 and 255 and the locked stability row
+       at code 20, on the extracted core.
+   * - P2
+     - serious
+     - Degeneration in a common tail spends tail voltage that the window
+       lacks, and at code 255 the tail already falls near 62 mV at ss_cold,
+       below what the DAC needs, unseen by any row.
+     - MR between the split tails carries only the leakage imbalance. The
+       pulse bench reads the rest point at code 255.
+     - tail_255_mv, tail_255_na and tail_255_deviation_pct (against 255 / 20
+       times the code-20 current) from the pulse bench at every corner. The
+       code range within 5 % stands with the datasheet in signoff/pending.
+   * - P4
+     - serious
+     - A code-255 margin printed as phase_margin_deg would be judged by the
+       locked stability row.
+     - The stability deck runs a second time as the bench
+       stability_high_code, so its margins print under a figure of its own.
+     - The row stability_high_code of the project's configuration.

@@ -6,61 +6,82 @@ sg13_lv devices and one 1.2 V supply. A charge-sensitive amplifier integrates th
 pixel charge on a 5 fF MIM capacitor. A Krummenacher feedback pair restores the
 baseline with a current set by an 8-bit DAC (2Ip from 0 to 255 nA), while a
 compensation transistor with its gate on a hold capacitor absorbs the sensor
-leakage. A cascoded bias mirror with a 5-bit trim divides a 1 uA reference down to
-the DAC's 1 nA unit, and a PMOS source follower drives the next stage. The channel
-draws under 10 uW.
+leakage. The pair sits on two tails, each sunk by half of the DAC, with a
+degeneration device between them that keeps the feedback damped at every code.
+A cascoded bias mirror with a 5-bit trim divides a 1 uA reference down to the
+DAC's 1 nA unit, and a PMOS source follower drives the next stage. The channel
+draws under 10 uW. The core of amplifier and feedback, csa_core, is drawn.
 
 ```
                          vref_k
                            |
-             +-------- krum_fb ---------+     Cf, MK1/MK2, MD, MC, Ch,
-             |  (tail)     ^            |     lead capacitor to the tail
-             |             |            |
+             +-------- krum_fb ---------+     Cf, MK1/MK2 on split tails, MR,
+             | tail_a tail_b ^          |     MD, MC, Ch, lead capacitors
+             |  deg_bias     |          |
  sensor ---- in ------- csa_amp ---- amp_out ---- pmos_sf ---- out (100 fF)
                          ^  ^  ^                     ^
                       vbp vcp vcn                 vbp_sf
                          |  |  |                     |
  iref 1 uA ----------- bias_trim --------------------+
  trim0..trim4              | vbn_dac
- dac0..dac7, dac_test --- dac8 --- tail (2Ip) or idac_mon
+ dac0..dac7, dac_test --- dac8 --- tail_a, tail_b (Ip each) or idac_mon
 ```
 
 ## Results
 
-Every figure below comes from the schematic netlists of cells/, with estimated
-wire loads, in the run `signoff run signoff/livenc.toml` (no layout is drawn yet).
-The worst value over the corners tt, ss_cold (ss, 1.14 V, 0 C) and ff_hot
-(ff, 1.26 V, 70 C) is given, with code 20, 30 fF and 1 nA of leakage unless a row
-says otherwise.
+The figures below come from the run `signoff run signoff/livenc.toml`. The core,
+csa_core, is simulated as its extraction from build/gds/csa_core.gds (the run
+folders' cells.spice hold it, with 73 wiring capacitors), and dac8, bias_trim
+and pmos_sf as their schematics with estimated wire loads. The worst value over
+the corners tt, ss_cold (ss, 1.14 V, 0 C) and ff_hot (ff, 1.26 V, 70 C) is given,
+with code 20, 30 fF and 1 nA of leakage unless a row says otherwise.
 
 | row | limit | result | where |
 |---|---|---|---|
-| return to baseline, 1000 electrons (function) | at most 1000 ns | 108 ns | ff_hot |
-| charge gain | at least 16 mV | 20.2 mV | ss_cold |
-| ENC estimate | at most 250 e (stretch 160) | 102 e | ff_hot |
-| peaking time, 10 % to peak | at most 100 ns | 22.4 ns | ff_hot |
-| baseline shift, leakage 0 to 5 nA | at most 30 mV | 17.4 mV | ff_hot |
-| baseline sigma, 30 samples (stretch) | at most 5 mV | 2.4 mV | tt |
-| linearity, 1000 to 4000 electrons | at most 2 % | 0.66 % | ff_hot |
-| DAC LSB error after trim, 30 samples | at most 5 % | 4.1 % | ss_cold, sample 3 |
-| DAC LSB error before trim, 30 samples | reported | 10.1 % largest | tt |
-| power at 1.2 V, 27 C | at most 10 uW | 7.96 uW | tt |
-| phase margin, cdet 0 and 30 fF | at least 45 deg | 77.4 deg | ss_cold, 30 fF |
-| start-up to within 5 mV | at most 500 us | 210 us | ss_cold |
+| return to baseline, 1000 electrons (function) | at most 1000 ns | 182 ns | ff_hot |
+| charge gain | at least 16 mV | 19.1 mV | ss_cold |
+| ENC estimate | at most 250 e (stretch 160) | 125 e | ff_hot |
+| peaking time, 10 % to peak | at most 100 ns | 28.1 ns | ff_hot |
+| baseline shift, leakage 0 to 5 nA | at most 30 mV | 25.4 mV | ff_hot |
+| baseline sigma, 30 samples (stretch) | at most 5 mV | 3.2 mV | tt |
+| linearity, 1000 to 4000 electrons | at most 2 % | 0.55 % | ss_cold |
+| DAC LSB error after trim, 30 samples | at most 5 % | 4.91 % | ss_cold, sample 21 |
+| DAC LSB error before trim, 30 samples | reported | 11.7 % largest | tt |
+| full scale after trim, sigma of 30 samples | reported | 1.32 nA | tt |
+| power at 1.2 V, 27 C | at most 10 uW | 8.01 uW | tt |
+| phase margin at code 20, cdet 0 and 30 fF | at least 45 deg | 77.7 deg | ss_cold, 30 fF |
+| phase margin at codes 120 and 255 (stability_high_code) | at least 45 deg | 50.3 deg | ss_cold, 30 fF, code 255 |
+| start-up to within 5 mV | at most 500 us | 218 us | ss_cold |
 | model against transistors | at most 5 % | not built | |
 
-The pulse bench was also run once at the crossings of the ranges
-(`make crossings`: ff at 1.14 V and 70 C, ss at 1.26 V and 0 C, ss at 70 C and ff
-at 0 C). The channel returned in 104 to 168 ns with 19.8 to 22.3 mV of gain, and
-the input stayed at least 219 mV above the tail. Linearity at ss and 70 C was
-0.56 %.
+The drawn core passes `signoff run signoff/csa_core.toml` (DRC, LVS, extraction,
+and its own bench: 1000 electrons return in at most 1000 ns). It covers
+954 um2, with 60 fF of extracted wiring capacitance.
+
+At code 255 the pulse bench reads the rest point of the tails. They sit at 104,
+56 and 164 mV at tt, ss_cold and ff_hot, and the DAC outputs sink 250, 215 and
+267 nA, which is 5.4, 16.1 and 4.0 % below 255 / 20 times their code-20 current.
+At ss_cold the tails fall below the outputs' saturation, so the top codes give
+less current than the code asks for.
+
+The pulse and stability_high_code benches were also run at the crossings of the
+ranges and of the passives against the transistors (`make crossings`).
+At ff with 1.14 V, ss with 1.26 V, ss at 70 C and ff at 0 C the channel
+returned in 121 to 208 ns with 19.0 to 21.4 mV of gain, and the input stayed
+at least 232 mV above tail_a. Linearity at ss and 70 C was 0.51 %. With the
+passives crossed, ff with res and cap wcs at 1.14 V and 70 C gave 18.9 mV and
+215 ns, and ss with res and cap bcs at 1.26 V and 0 C gave 21.7 mV and 197 ns.
+The margin at codes 120 and 255 stayed between 43.6 and 63.3 deg there, the
+least at the ss crossing at code 255 and 30 fF, under the 45 deg that the
+stability_high_code row holds at the three corners.
 
 What is not met or not built yet is listed in signoff/pending, which CI prints.
 
 ## Tools
 
 The project needs ngspice 45, the IHP SG13G2 kit under `PDK_ROOT`, GNU make,
-Python 3 with venv, and `signoff`, the sign-off command that judges the benches
+Python 3 with venv, a Python with KLayout's module for the layout (`PYTHON_EXE`,
+by default /opt/eda/bin/python3), and `signoff`, the sign-off command that judges the benches
 against the specification's limits. Only a run whose last line reads
 SIGNOFF PASS is signed off. `make setup` installs numpy, scipy, matplotlib and
 pytest into build/venv.
@@ -80,8 +101,11 @@ Run the tests:
 make test
 ```
 
-`make signoff` runs the whole sign-off, and `make timing` runs each bench once at
-ss_cold and prints its wall time.
+`make layout` draws csa_core into build/gds/csa_core.gds, and `make layout-plot`
+also renders doc/plots/csa_core_layout.png. `make signoff` runs the whole
+sign-off of the channel, `make timing` runs each bench once at ss_cold and prints
+its wall time, and `make crossings` runs the short benches at the crossings of
+the ranges outside CI.
 
 ## Layout of the project
 
@@ -90,7 +114,8 @@ ss_cold and prints its wall time.
 | cells/ | one subcircuit per block, csa_core and the livenc_channel macro |
 | benches/ | ngspice decks, the sensor model in lib/, the measurement scripts, hand benches of single blocks in blocks/ |
 | trim/ | the trim procedure and the trim bench |
-| signoff/ | livenc.toml, the copied limits and the pending list |
+| layout/ | the drawing script of csa_core and its picture |
+| signoff/ | livenc.toml, csa_core.toml, the copied limits and the pending list |
 | tests/ | pytest tests, their inputs in cases/ and the planted faults in faults/ |
 | doc/ | design review, design notes and plots |
 
@@ -101,13 +126,14 @@ mismatch samples (`make timing`, one ngspice thread a run):
 
 | bench | time |
 |---|---|
-| pulse | 7.7 s |
-| noise | 10.9 s |
-| leakage | 10.5 s |
-| linearity | 30.4 s |
-| power | 2.8 s |
-| stability | 4.9 s |
-| startup | 14.3 s |
-| trim | 12.8 s |
+| pulse | 17.8 s |
+| noise | 13.7 s |
+| leakage | 16.8 s |
+| linearity | 56.1 s |
+| power | 4.8 s |
+| stability | 5.6 s |
+| stability_high_code | 6.3 s |
+| startup | 27.1 s |
+| trim | 17.0 s |
 
 A whole CI run (.ci/run on a clean clone) took 3.2 minutes on 8 cores.
