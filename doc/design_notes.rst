@@ -12,9 +12,10 @@ With the real DAC in place the 1000-electron pulse undershot its baseline by
 took 217 to 229 ns (``signoff sim signoff/livenc.toml pulse --samples 0``). The
 tail node carries about 20 fF from the stacked bit switches, the pair's sources
 and the wire, against the 2 n Cf of about 13 fF that keeps the feedback damped.
-A lead capacitor of 12 fF (cap_cmim, 2.8 um square) from fb to the tail now
-cancels the tail pole. The undershoot is 0.5 to 1.0 mV and the return 104 to
-108 ns at the three corners, for a gain loss of about 2 mV.
+A lead capacitor of 12 fF (cap_cmim, 2.8 um square) from fb to the tail then
+cancelled the tail pole. The undershoot fell to 0.5 to 1.0 mV and the return to
+104 to 108 ns at the three corners, for a gain loss of about 2 mV. The split
+tails below have since replaced the common tail and its lead capacitor.
 
 Amplifier load below saturation
 -------------------------------
@@ -106,8 +107,8 @@ unit adds its drain to the tail, which grew from about 30 fF at code 20 to
 about 120 fF at code 255. With an ideal DAC on the tail the margin was still
 only 8 to 12 deg, so the tail capacitance alone was not the cause. The tail
 is now split, with the degeneration device MR between the halves, and the DAC
-drives the two halves through a mirror. The code-255 margin is 48 to 66 deg at
-the three corners on the extracted core.
+drives the two halves through a mirror. The code-255 margin is 50 to 62 deg at
+the three corners on the extracted core (``signoff run signoff/livenc.toml``).
 
 Poly degeneration too slow
 --------------------------
@@ -125,8 +126,11 @@ With split tails and no lead capacitor the 1000-electron pulse undershot by
 5.2 mV at code 20 and returned after 322 ns at tt. Each tail carries about
 13 fF, and the pair only responds once its tail has moved through MR, which
 is the tail pole of the common tail again. A lead capacitor from fb to each
-tail, 4.6 fF to tail_a and 13.9 fF to tail_b, moves each tail with fb as far as
-it moves at low frequency at code 20.
+tail, first 4.6 fF to tail_a and 13.9 fF to tail_b, moves each tail with fb as
+far as it moves at low frequency at code 20. On the extracted core the
+undershoot grew again to 1.4 mV at ff_hot and held the return near 380 ns, and
+leads of 6.3 and 18.9 fF bring it to 0.8 mV and the return to 182 ns
+(``signoff run signoff/livenc.toml``).
 
 Hold undershoot above the return band
 -------------------------------------
@@ -136,8 +140,7 @@ about 8 MOhm. The charge that a pulse leaves on Ch returns through MC as an
 undershoot, which grew to 0.9 to 1.2 mV and held the output outside the 1 mV
 band for the hold time constant. MD and MC are now 0.6u/12u, near strong
 inversion, and their lower transconductance brings the undershoot on the
-schematic to 0.3 to 0.8 mV. On the extracted core it is 0.8 to 1.4 mV, and the
-return at ff_hot is about 380 ns.
+schematic to 0.3 to 0.8 mV.
 
 DAC mirror diode in its linear region
 -------------------------------------
@@ -158,7 +161,7 @@ Degeneration against baseline shift
 MR carries half the leakage imbalance, so its resistance adds to the baseline
 shift at 5 nA. With MR at 3 um the shift at ff_hot was 27.2 mV and the code-255
 margin at ss_cold 50 deg, at 4.5 um the shift was 22.8 mV and the margin 38 deg
-(schematic). MR is 3.5 um, for 25.3 mV and 46 to 48 deg.
+(schematic). MR is 3.5 um, which gives 25.4 mV and 50 deg on the extracted core.
 
 Feedback capacitance grows in the drawing
 -----------------------------------------
@@ -167,7 +170,8 @@ The first extraction of the drawn core gave 18.0 mV of gain at ss_cold against
 20.5 mV on the schematic. About 0.6 fF of the input's wiring, half of it the
 exit of Cf's top plate, lies between in and fb and adds to Cf. Cf is now drawn
 1.7 um square, 4.6 fF, so that the feedback capacitance in the extraction is
-about 5.2 fF again. The gain at ss_cold is 19.6 mV.
+about 5.2 fF again. The gain at ss_cold is 19.1 mV in the final run, after the
+larger lead capacitors.
 
 Input wire coupled to the hold node
 -----------------------------------

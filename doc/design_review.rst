@@ -37,8 +37,8 @@ made and the test or run that covers it.
        22 %, the return stretches and the ENC rises.
      - The DAC's units sink through a mirror, so only its two output
        stacks sit on the tails, and a lead capacitor from fb to each tail
-       (4.6 fF to tail_a, 13.9 fF to tail_b) moves it with fb as far as it
-       moves at low frequency at code 20.
+       (6.3 fF to tail_a, 18.9 fF to tail_b) moves it with fb about as far
+       as it moves at low frequency at code 20.
      - undershoot_mv from the pulse bench. The model_gain row and the model
        test of the damping are not built yet and stand in signoff/pending.
    * - R3
