@@ -136,4 +136,5 @@ mismatch samples (`make timing`, one ngspice thread a run):
 | startup | 27.1 s |
 | trim | 17.0 s |
 
-A whole CI run (.ci/run on a clean clone) took 3.2 minutes on 8 cores.
+A whole CI run (.ci/run on a clean clone with an empty HOME) took 6.6 minutes on
+8 cores.
