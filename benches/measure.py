@@ -41,13 +41,15 @@ def resolve_path(path):
     return path
 
 
-def read_wrdata(path, minimum_rows=3):
-    """Read an ngspice wrdata file: an x column and a value column for every vector.
+def read_wrdata(path, minimum_rows=3, complex_values=False):
+    """Read an ngspice wrdata file: an x column and a value column for every vector, or a
+    real and an imaginary column for every vector of an ac analysis.
 
     Returns the common x vector and a list of value vectors. The x columns of all
     vectors must agree, so a file written with wr_singlescale is refused rather
     than misread.
     """
+    group = 3 if complex_values else 2
     try:
         with open(path) as handle:
             lines = handle.read().splitlines()
@@ -78,8 +80,9 @@ def read_wrdata(path, minimum_rows=3):
 
     if not rows:
         raise MeasureError(f"{path}: no data")
-    if width % 2:
-        raise MeasureError(f"{path}: {width} columns, expected x and value pairs")
+    if width % group:
+        kind = "x, real and imaginary triples" if complex_values else "x and value pairs"
+        raise MeasureError(f"{path}: {width} columns, expected {kind}")
     if len(rows) < minimum_rows:
         raise MeasureError(f"{path}: {len(rows)} rows, at least {minimum_rows} needed")
 
@@ -89,7 +92,7 @@ def read_wrdata(path, minimum_rows=3):
 
     x = table[:, 0]
     scale = max(np.max(np.abs(x)), 1e-300)
-    for column in range(2, width, 2):
+    for column in range(group, width, group):
         if np.max(np.abs(table[:, column] - x)) > 1e-9 * scale:
             raise MeasureError(f"{path}: x column {column + 1} differs from column 1")
     if np.any(np.diff(x) < 0):
@@ -97,6 +100,8 @@ def read_wrdata(path, minimum_rows=3):
     if x[-1] <= x[0]:
         raise MeasureError(f"{path}: x column spans no range")
 
+    if complex_values:
+        return x, [table[:, column] + 1j * table[:, column + 1] for column in range(1, width, 3)]
     return x, [table[:, column] for column in range(1, width, 2)]
 
 

@@ -6,7 +6,7 @@ specification and the plan and working failing cases through them by hand.
 A second reading of the plan added case C1. The first channel in transistors
 was then reviewed from its netlists, benches and waveforms (cases L1 to L5),
 and the plan for the drawn core from the changed plan and the circuit (cases
-P1, P2 and P4). The table keeps each case that held, its severity, the change
+P1 to P5). The table keeps each case that held, its severity, the change
 made and the test or run that covers it.
 
 .. list-table::
@@ -39,8 +39,8 @@ made and the test or run that covers it.
        stacks sit on the tails, and a lead capacitor from fb to each tail
        (6.3 fF to tail_a, 18.9 fF to tail_b) moves it with fb about as far
        as it moves at low frequency at code 20.
-     - undershoot_mv from the pulse bench. The model_gain row and the model
-       test of the damping are not built yet and stand in signoff/pending.
+     - undershoot_mv from the pulse bench, and the model bench, whose
+       tail_a and tail_b nodes carry the tail capacitance read at their pins.
    * - R3
      - serious
      - With the trim units on the input side of the first mirror a sample
@@ -170,6 +170,21 @@ made and the test or run that covers it.
      - tail_255_mv, tail_255_na and tail_255_deviation_pct (against 255 / 20
        times the code-20 current) from the pulse bench at every corner. The
        code range within 5 % stands with the datasheet in signoff/pending.
+   * - P3
+     - serious
+     - A model fault drawn in Cf cannot move the model once csa_core is
+       drawn, since the model then sees the extraction and the schematic
+       patch only breaks LVS. A fault judged by charge_gain alone runs only
+       the pulse bench.
+     - The model fault sits in bias_trim, which stays schematic. The load
+       replica's sink is given 9 units instead of 97, so the amplifier runs
+       far below its current and both the transistor gain and the model gain
+       fall under 16 mV. The model bench prints its own gain under the
+       project's row model_charge_gain (at least 16 mV).
+     - The two [[fault]] entries load_replica_sink_transistors (charge_gain)
+       and load_replica_sink_model (model_charge_gain) of
+       signoff/livenc.toml, with the patch
+       tests/faults/load_replica_sink_short.patch.
    * - P4
      - serious
      - A code-255 margin printed as phase_margin_deg would be judged by the
@@ -177,3 +192,18 @@ made and the test or run that covers it.
      - The stability deck runs a second time as the bench
        stability_high_code, so its margins print under a figure of its own.
      - The row stability_high_code of the project's configuration.
+   * - P5
+     - serious
+     - The model bench cannot read operating points or inner nets of the
+       extracted core, which is one flat subcircuit with renumbered devices.
+       A model fitted to the schematic blocks would not follow a drawn slip.
+     - The model takes the core's parameters from pin-level runs of the
+       listed csa_core inside the channel. With in, out, tail_a and tail_b
+       held at their rest, one run drives each pin and reads the currents
+       of all four, which gives the in-to-out transconductance, the
+       admittances at in, out and the tails, and the pair's transconductances
+       from fb and from the tails to in. The pair's current comes from dac8's
+       pins and the follower's gain from its output.
+     - model_gain in ``signoff run signoff/livenc.toml`` on the extracted
+       core, and the extraction tests in tests/test_model.py, which recover
+       known parameters from the admittances that they give.

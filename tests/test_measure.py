@@ -522,3 +522,20 @@ def test_sensor_shot_noise(tmp_path, temperature):
     assert frequency[at] == pytest.approx(1e6)
     current_density = (density[at] / 1e3) ** 2
     assert current_density == pytest.approx(2 * ELECTRON * 1e-9, rel=0.02)
+
+
+def test_complex_wrdata_reads_real_and_imaginary(tmp_path):
+    path = tmp_path / "ac.txt"
+    path.write_text(" 1.0e+01 2.0e-09 -3.0e-12 1.0e+01 4.0e-06 5.0e-15\n"
+                    " 1.0e+02 2.5e-09 -3.5e-11 1.0e+02 4.5e-06 5.5e-14\n")
+    frequency, (first, second) = measure.read_wrdata(str(path), minimum_rows=2, complex_values=True)
+    assert list(frequency) == [10.0, 100.0]
+    assert first[1] == pytest.approx(2.5e-9 - 3.5e-11j)
+    assert second[0] == pytest.approx(4.0e-6 + 5.0e-15j)
+
+
+def test_complex_wrdata_refuses_real_pairs(tmp_path):
+    path = tmp_path / "ac.txt"
+    path.write_text(" 1.0e+01 2.0e-09 1.0e+01 4.0e-06\n 1.0e+02 2.5e-09 1.0e+02 4.5e-06\n")
+    with pytest.raises(MeasureError):
+        measure.read_wrdata(str(path), minimum_rows=2, complex_values=True)

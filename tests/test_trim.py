@@ -1,11 +1,14 @@
+import subprocess
+import sys
 from pathlib import Path
 
 import numpy as np
 import pytest
 
 from trim import bench
-from trim.trim import code_for
+from trim.trim import TRIM_MAX, code_for, code_with_clamp, main
 
+ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).parent / "cases"
 
 
@@ -32,6 +35,160 @@ def test_readings_beyond_range_clamp():
 def test_garbled_reading_raises(reading):
     with pytest.raises(ValueError):
         code_for(reading)
+
+
+@pytest.mark.parametrize("reading, code, clamped", [
+    (255.0, 16, False), (229.5, 24, False), (280.5, 10, False),
+    (333.0, 0, False), (209.0, 31, False),
+    (340.0, 0, True), (400.0, 0, True), (205.0, 31, True), (150.0, 31, True),
+])
+def test_code_with_clamp(reading, code, clamped):
+    assert code_with_clamp(reading) == (code, clamped)
+    assert code_for(reading) == code
+
+
+def test_subnormal_reading_clamps_to_top_code():
+    assert code_with_clamp("1e-320") == (TRIM_MAX, True)
+
+
+def run_trim(*arguments):
+    return subprocess.run([sys.executable, "-m", "trim.trim", *arguments], cwd=ROOT,
+                          capture_output=True, text=True, timeout=60)
+
+
+@pytest.mark.parametrize("reading, code", [("255", 16), ("229.5", 24), ("280.5", 10)])
+def test_command_prints_the_code(reading, code):
+    result = run_trim(reading)
+    assert result.returncode == 0
+    assert result.stdout == f"{code}\n"
+    assert result.stderr == ""
+
+
+@pytest.mark.parametrize("reading, code", [("400", 0), ("150", 31)])
+def test_command_flags_a_clamped_code(reading, code):
+    result = run_trim(reading)
+    assert result.returncode == 0
+    assert result.stdout.split()[0] == str(code)
+    assert "clamped" in result.stderr
+
+
+@pytest.mark.parametrize("reading", ["nan", "inf", "0", "-255"])
+def test_command_rejects_a_bad_reading(reading):
+    result = run_trim(reading)
+    assert result.returncode == 1
+    assert result.stdout == ""
+    assert reading in result.stderr
+
+
+PIXEL_LINES = [
+    "    2        255  16",
+    "    3      229.5  24",
+    "    4      280.5  10",
+    "    6        400   0 clamped",
+    "    7        150  31 clamped",
+    "    8      247.3  18",
+    "    9        333   0",
+    "   10        209  31",
+]
+
+
+def test_command_trims_a_file_of_readings():
+    result = run_trim("tests/cases/trim_readings_pixels.txt")
+    assert result.returncode == 0
+    assert result.stdout.splitlines() == PIXEL_LINES
+    assert result.stderr == ""
+
+
+def test_command_keeps_the_good_lines_of_a_garbled_file():
+    path = "tests/cases/trim_readings_garbled.txt"
+    result = run_trim(path)
+    assert result.returncode == 1
+    assert result.stdout.splitlines() == [
+        "    2        255  16",
+        "    4      229.5  24",
+        "   10      280.5  10",
+    ]
+    reported = [line.split(":")[1] for line in result.stderr.splitlines()]
+    assert reported == ["3", "5", "6", "7", "8", "9"]
+
+
+def test_command_rejects_an_empty_file(tmp_path):
+    path = tmp_path / "empty.txt"
+    path.write_text("")
+    result = run_trim(str(path))
+    assert result.returncode == 1
+    assert result.stdout == ""
+    assert "no readings" in result.stderr
+
+
+def test_command_rejects_a_missing_file(tmp_path):
+    result = run_trim(str(tmp_path / "absent.txt"))
+    assert result.returncode == 1
+    assert result.stdout == ""
+    assert "absent.txt" in result.stderr
+
+
+@pytest.mark.parametrize("arguments", [[], ["255", "229.5"]])
+def test_command_with_wrong_argument_count_prints_usage(arguments):
+    result = run_trim(*arguments)
+    assert result.returncode == 2
+    assert result.stdout == ""
+    assert result.stderr.startswith("usage: python3 -m trim.trim READING")
+
+
+def test_main_trims_one_reading(capsys):
+    assert main(["255"]) == 0
+    assert capsys.readouterr().out == "16\n"
+
+
+def test_main_flags_a_clamped_reading(capsys):
+    assert main(["400"]) == 0
+    output = capsys.readouterr()
+    assert output.out == "0\n"
+    assert output.err.startswith("clamped")
+
+
+def test_main_trims_a_file_of_readings(capsys):
+    assert main([str(CASES / "trim_readings_pixels.txt")]) == 0
+    assert capsys.readouterr().out.splitlines() == PIXEL_LINES
+
+
+def test_main_skips_comments_but_counts_their_lines(tmp_path, capsys):
+    path = tmp_path / "pixels.txt"
+    path.write_text("# wafer map row 3\n\n  # pixel 1 not bonded\n255\n")
+    assert main([str(path)]) == 0
+    assert capsys.readouterr().out == "    4        255  16\n"
+
+
+def test_main_rejects_a_file_of_comments_only(tmp_path, capsys):
+    path = tmp_path / "comments.txt"
+    path.write_text("# no pixel measured\n\n")
+    assert main([str(path)]) == 1
+    assert "no readings" in capsys.readouterr().err
+
+
+def test_main_reports_every_bad_line(capsys):
+    path = CASES / "trim_readings_garbled.txt"
+    assert main([str(path)]) == 1
+    output = capsys.readouterr()
+    assert len(output.out.splitlines()) == 3
+    for number in (3, 5, 6, 7, 8, 9):
+        assert f"{path}:{number}: " in output.err
+
+
+def test_main_reports_a_missing_file(tmp_path, capsys):
+    assert main([str(tmp_path / "absent.txt")]) == 1
+    assert "absent.txt" in capsys.readouterr().err
+
+
+def test_main_with_wrong_argument_count_prints_usage(capsys):
+    assert main([]) == 2
+    assert "'#'" in capsys.readouterr().err
+
+
+def test_main_help_prints_usage(capsys):
+    assert main(["--help"]) == 0
+    assert capsys.readouterr().out.startswith("usage: ")
 
 
 def test_header_rewritten_to_typical_keeps_seed():

@@ -1,7 +1,6 @@
 import math
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -11,6 +10,7 @@ from trim.trim import code_for
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 import measure  # noqa: E402
+from command import BenchError, environment, run_ngspice  # noqa: E402,F401
 
 LSB_NA = 1.0
 CODES = 255
@@ -31,10 +31,6 @@ LIBRARY_LINES = [
 ]
 TEMP_LINE = re.compile(r"^\s*\.temp\s+\S+\s*$", re.I)
 VDD_LINE = re.compile(r"^\s*\.param\s+vdd\s*=\s*\S+\s*$", re.I)
-
-
-class BenchError(Exception):
-    pass
 
 
 def rewrite_header(text, need_res=True, need_cap=True):
@@ -152,34 +148,6 @@ def read_current_na(path):
     if abs(late_mean - early_mean) > SETTLE_TOLERANCE * late_mean:
         raise BenchError(f"{name}: not settled ({early_mean:.4g} then {late_mean:.4g} nA)")
     return late_mean
-
-
-def run_ngspice(deck_text, name, workdir):
-    deck_path = workdir / f"{name}.sp"
-    deck_path.write_text(deck_text)
-    # the kit's spiceinit loads its OSDI models from $PDK_ROOT/$PDK, and PDK may name another kit
-    env = {**os.environ, "PDK": "ihp-sg13g2"}
-    result = subprocess.run(["ngspice", "-b", deck_path.name], cwd=workdir, env=env,
-                            capture_output=True, text=True)
-    (workdir / f"{name}.log").write_text(result.stdout + result.stderr)
-    text = result.stdout + result.stderr
-    if result.returncode != 0 or re.search(r"\berror\b|timestep too small|simulation interrupted", text, re.I):
-        raise BenchError(f"ngspice failed on {name}, see {name}.log")
-
-
-def environment():
-    names = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"]
-    missing = [name for name in names if not os.environ.get(name)]
-    if missing:
-        raise BenchError("environment lacks " + ", ".join(missing))
-    header = Path(os.environ["SIGNOFF_HEADER"]).resolve()
-    netlist = Path(os.environ["SIGNOFF_NETLIST"]).resolve()
-    workdir = Path(os.environ["SIGNOFF_DIR"]).resolve()
-    for path in (header, netlist):
-        if not path.is_file():
-            raise BenchError(f"missing file {path}")
-    workdir.mkdir(parents=True, exist_ok=True)
-    return header, netlist, workdir
 
 
 def main():
