@@ -44,6 +44,25 @@ crossings: setup layout
 	signoff sim benches/crossings/livenc_crossings.toml pulse stability_high_code \
 		--corner ff_passives_wcs,ss_passives_bcs --samples 0
 
+# the long records of the model against the transistors, outside CI, two runs at a time
+RECORDS := build/records
+
+.PHONY: records plots
+records: setup layout
+	signoff sim $(CONFIG) model --corner tt,ss_cold,ff_hot --samples 0 -j 2 --out $(RECORDS)/sim.model
+	signoff sim $(CONFIG) noise --corner tt --samples 0 --at cdet=0,30f,100f -j 2 --out $(RECORDS)/sim.noise
+	signoff sim $(CONFIG) leakage linearity --corner tt --samples 0 -j 2 --out $(RECORDS)/sim.leakage_linearity
+	signoff sim $(CONFIG) stability_high_code --corner tt --samples 0 --at code=120,160,200,255 -j 2 \
+		--out $(RECORDS)/sim.stability
+	signoff sim benches/records/livenc_records.toml tail_code --corner tt,ss_cold,ff_hot --samples 0 -j 2 \
+		--out $(RECORDS)/sim.tail_code
+	$(PYTHON) -m model.records $(RECORDS)
+	$(PYTHON) -m model.plots $(RECORDS)/curves.json doc/plots
+
+# the plots again from the curves of the last records
+plots: setup
+	$(PYTHON) -m model.plots $(RECORDS)/curves.json doc/plots
+
 # the drawn core, with a Python that has the klayout module
 PYTHON_EXE ?= /opt/eda/bin/python3
 

@@ -279,6 +279,37 @@ def full_code_rest(path, code=255, reference_code=20):
     }
 
 
+def code_range(codes, currents, limit_pct=5.0, reference_code=20):
+    """Codes around the reference over which the DAC's tail current stays within limit_pct of
+    the code times the LSB that the reference code shows, and the worst deviation in % there."""
+    codes = np.asarray(codes, dtype=float)
+    currents = np.asarray(currents, dtype=float)
+    if codes.shape != currents.shape or codes.ndim != 1 or codes.size < 2:
+        raise MeasureError("codes and currents differ in length")
+    if not (np.all(np.isfinite(codes)) and np.all(np.isfinite(currents))):
+        raise MeasureError("NaN or infinite values")
+    if np.any(np.diff(codes) <= 0) or codes[0] <= 0:
+        raise MeasureError("codes must be positive and rise")
+    reference = np.nonzero(codes == reference_code)[0]
+    if reference.size != 1 or currents[reference[0]] <= 0:
+        raise MeasureError(f"no positive current at code {reference_code}")
+    deviation = (currents / (currents[reference[0]] * codes / reference_code) - 1) * 100
+    within = np.abs(deviation) <= limit_pct
+
+    first = last = reference[0]
+    while first > 0 and within[first - 1]:
+        first -= 1
+    while last + 1 < codes.size and within[last + 1]:
+        last += 1
+    inside = deviation[first:last + 1]
+    return {
+        "lowest_code": float(codes[first]),
+        "highest_code": float(codes[last]),
+        "deviation_pct": float(inside[np.argmax(np.abs(inside))]),
+        "full_code_deviation_pct": float(deviation[-1]),
+    }
+
+
 def linearity(electrons, gains, low=1000, high=4000, full_scale=4000):
     """Largest deviation from a least-squares line, in % of the full-scale output."""
     electrons = np.asarray(electrons, dtype=float)
@@ -468,6 +499,16 @@ def _run_enc(args):
     return enc(rms, gain, args.electrons)
 
 
+def _run_code_range(args):
+    try:
+        table = np.loadtxt(resolve_path(args.file), ndmin=2)
+    except (OSError, ValueError) as error:
+        raise MeasureError(f"{args.file}: {error}") from None
+    if table.shape[1] != 2:
+        raise MeasureError(f"{args.file}: {table.shape[1]} columns, expected code and current")
+    return code_range(table[:, 0], table[:, 1], args.limit)
+
+
 def _parser():
     parser = argparse.ArgumentParser(
         prog="measure.py", description="Figures from ngspice wrdata files.")
@@ -507,6 +548,11 @@ def _parser():
     command.add_argument("--band", type=number, default=5e-3)
     command.add_argument("--window", type=number, default=1e-6)
     command.set_defaults(run=_run_startup)
+
+    command = commands.add_parser("code-range", help="code and tail current, a line each")
+    command.add_argument("file")
+    command.add_argument("--limit", type=number, default=5.0, help="deviation, %%")
+    command.set_defaults(run=_run_code_range)
 
     command = commands.add_parser("enc", help="pulse run and output noise spectrum")
     command.add_argument("pulse_file")

@@ -38,7 +38,7 @@ XPO copy sum vdd vdd sg13_lv_pmos w=3u l=6u
 
 * a long NMOS would rest at a Vgs of only 30 to 60 mV and a plain diode of it would sit in its
 * linear region, so the NMOS mirror is built of short devices, 24 in series for the rout and
-* for 11 um2 of gate an output, with no more drain on the tail than twelve in series
+* for 11 um2 of gate an output; only the top device's drain sits on the tail
 XNDA copy copy nd_1 vss dac8_stack width=0.3u length=0.13u units=24
 XNDB nd_1 copy nd_2 vss dac8_stack width=0.3u length=0.13u units=24
 XNDC nd_2 copy nd_3 vss dac8_stack width=0.3u length=0.13u units=24

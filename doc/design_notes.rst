@@ -149,11 +149,12 @@ The first NMOS mirror of the DAC used 4u/6u devices. At ff_hot their threshold
 is so low that the diode rests at a Vgs of 30 to 60 mV, which is also its Vds,
 and the outputs gave 1.7 times the diode's current at code 20. A follower from
 a short device did not help, since it passes 2 nA at Vgs = 0 at ff_hot. The
-mirror is now built of 0.3u/0.13u devices, twelve in series, whose
-short-channel threshold lifts the diode's Vgs clear of its linear region.
-The pulse bench's rest point at code 255 then reads the DAC outputs 4 to 12 %
-below 255 / 20 times their code-20 current (tail_255_deviation_pct, schematic),
-the most at ss_cold, where the tails rest near 65 mV.
+mirror was then built of 0.3u/0.13u devices, twelve in series, whose
+short-channel threshold lifts the diode's Vgs clear of its linear region. It
+now has 24 in series for a higher output resistance. The pulse bench's rest
+point at code 255 reads the DAC outputs 4.0 to 16.1 % below 255 / 20 times
+their code-20 current (tail_255_deviation_pct on the extracted core), the most
+at ss_cold, where the tails rest near 56 mV.
 
 Degeneration against baseline shift
 -----------------------------------
@@ -232,3 +233,32 @@ channel's fault is now the degeneration bias drawn on the wrong node in dac8
 (tests/faults/degeneration_bias_open.patch), after which the pulse does not
 return within the 1.5 us record at tt. The drawn core has its own fault, the
 pair's drains exchanged in the layout, which lvs catches.
+
+Model return slow on a lagging degeneration bias
+------------------------------------------------
+
+The first model held in, out, tail_a and tail_b in its pin-level runs and read
+their admittances at 10 MHz. Its charge gain agreed with the transistors within
+0.4 %, but the return took 163, 148 and 217 ns at tt, ss_cold and ff_hot against
+148, 122 and 182 ns (``python3 -m model.bench`` under ``signoff sim``). The
+deg_bias node follows the tails through the replica diodes with a time constant
+near 0.25 us, so the tails' admittance changes between 100 kHz and 10 MHz and no
+single frequency fits both the rise and the return. deg_bias is a pin of
+csa_core, so it is now held and driven as a fifth node of the model. The return
+came to 156, 141 and 193 ns, with the gain unchanged.
+
+DAC output resistance against the return
+----------------------------------------
+
+rout_error_pct, the change of the full scale at idac_mon from 0.15 to 0.35 V,
+stays at 1.4 to 3.1 % over 30 samples against the 1 % aimed for, the most at
+ff_hot. Three changes of the NMOS output mirror were run on branch copies of
+dac8 (``signoff sim`` of trim, pulse and stability_high_code at the three
+corners). A 0.2 um top device in each stack gave 1.85 % at ff_hot but a
+312 ns return at ss_cold. The same with twice the width gave 0.49 to 1.69 %
+over 30 samples and returns of 394 to 432 ns. 48 devices in series gave
+2.17 % and took the code-255 current 19.2 % low at ss_cold. Each stronger
+or longer top section adds tail capacitance that the lead capacitors were
+not sized for, so the undershoot grew to 1.5 to 2.4 mV. At 70 C the 0.15 V
+end of the window is only about 5 UT, where a stack of the kit's devices
+alone loses 1.5 to 3.7 % of its current, so the mirror was left as it is.

@@ -78,7 +78,9 @@ made and the test or run that covers it.
        works at.
      - idac_mon is held at 0.20 V, the tail's typical rest voltage, and the
        trim bench reports the full-scale change from 0.15 to 0.35 V.
-     - rout_error_pct from the trim bench.
+     - rout_error_pct from the trim bench. The 1 % aimed for is not met
+       after three recorded attempts and stands in signoff/pending as
+       ``review-dac-rout``.
    * - R8
      - minor
      - The CI time count left out rows and faults, so it implied 1.5 s a
@@ -101,8 +103,9 @@ made and the test or run that covers it.
        the three corners. If it is ever needed it must follow only about a
        third of the pair's Vgs change, so that out rests between about
        0.24 V at ff_hot and 0.29 V at ss_cold.
-     - The fixed window is covered as in R1. The replica stands in
-       signoff/pending as ``review-vref_k-replica``.
+     - The fixed window is covered as in R1. ``make crossings`` found in
+       minus tail at 232 mV or more at every crossing, so the condition for
+       the replica was never met.
    * - L1
      - serious
      - At code 255 with 30 fF the pair's weak-inversion transconductance

@@ -539,3 +539,39 @@ def test_complex_wrdata_refuses_real_pairs(tmp_path):
     path.write_text(" 1.0e+01 2.0e-09 1.0e+01 4.0e-06\n 1.0e+02 2.5e-09 1.0e+02 4.5e-06\n")
     with pytest.raises(MeasureError):
         measure.read_wrdata(str(path), minimum_rows=2, complex_values=True)
+
+
+def test_code_range_stops_at_the_first_code_beyond_the_limit():
+    codes = [1, 10, 20, 120, 200, 255]
+    currents = [1.0e-9, 10.0e-9, 20.0e-9, 117.0e-9, 188.0e-9, 235.0e-9]
+    figures = measure.code_range(codes, currents)
+    assert figures["highest_code"] == 120
+    assert figures["deviation_pct"] == pytest.approx(-2.5)
+    assert figures["full_code_deviation_pct"] == pytest.approx(235 / 255 * 100 - 100)
+
+
+def test_code_range_counts_excess_current_as_well():
+    codes = [20, 120, 200]
+    currents = [20e-9, 126.6e-9, 200e-9]
+    assert measure.code_range(codes, currents)["highest_code"] == 20
+
+
+def test_code_range_holds_every_code_within_the_limit():
+    codes = [20, 120, 255]
+    assert measure.code_range(codes, [20e-9, 119e-9, 250e-9])["highest_code"] == 255
+
+
+def test_code_range_stops_below_at_a_leaking_code():
+    codes = [1, 5, 10, 20, 255]
+    currents = [1.5e-9, 5.8e-9, 10.2e-9, 20e-9, 255e-9]
+    figures = measure.code_range(codes, currents)
+    assert (figures["lowest_code"], figures["highest_code"]) == (10, 255)
+    assert figures["deviation_pct"] == pytest.approx(2.0)
+
+
+def test_code_range_needs_the_reference_code(tmp_path):
+    with pytest.raises(MeasureError):
+        measure.code_range([10, 40, 255], [10e-9, 40e-9, 255e-9])
+    path = tmp_path / "tail_code.txt"
+    path.write_text("20 2e-08\n120 abc\n")
+    assert run_cli("code-range", str(path)).returncode != 0
