@@ -145,7 +145,8 @@ made and the test or run that covers it.
        arrives over 40 ns instead of 9 ns. Neither is a row.
      - Datasheet curves of gain and return against the code and of gain
        against the charge collection time.
-     - The datasheet runs, which stand in signoff/pending as ``datasheet``.
+     - ``make records``, whose gain and return against the code and gain
+       against the collection time are curves of doc/datasheet.rst.
    * - L5
      - minor
      - The passives crossed against the transistors had not been run.
@@ -172,7 +173,9 @@ made and the test or run that covers it.
        pulse bench reads the rest point at code 255.
      - tail_255_mv, tail_255_na and tail_255_deviation_pct (against 255 / 20
        times the code-20 current) from the pulse bench at every corner. The
-       code range within 5 % stands with the datasheet in signoff/pending.
+       code range within 5 % (codes 10 to 80 at every corner) comes from
+       the tail_code bench of benches/records/livenc_records.toml and is
+       given in doc/datasheet.rst.
    * - P3
      - serious
      - A model fault drawn in Cf cannot move the model once csa_core is

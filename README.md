@@ -52,7 +52,9 @@ with code 20, 30 fF and 1 nA of leakage unless a row says otherwise.
 | phase margin at code 20, cdet 0 and 30 fF | at least 45 deg | 77.7 deg | ss_cold, 30 fF |
 | phase margin at codes 120 and 255 (stability_high_code) | at least 45 deg | 50.3 deg | ss_cold, 30 fF, code 255 |
 | start-up to within 5 mV | at most 500 us | 218 us | ss_cold |
-| model against transistors | at most 5 % | not built | |
+| model charge gain against transistors (model_gain) | at most 5 % | 0.42 % | ff_hot |
+| model charge gain (model_charge_gain) | at least 16 mV | 19.2 mV | ss_cold |
+| model peaking time (model_peaking) | at most 100 ns | 28.1 ns | ff_hot |
 
 The drawn core passes `signoff run signoff/csa_core.toml` (DRC, LVS, extraction,
 and its own bench: 1000 electrons return in at most 1000 ns). It covers
@@ -75,7 +77,19 @@ The margin at codes 120 and 255 stayed between 43.6 and 63.3 deg there, the
 least at the ss crossing at code 255 and 30 fF, under the 45 deg that the
 stability_high_code row holds at the three corners.
 
-What is not met or not built yet is listed in signoff/pending, which CI prints.
+The model rows come from the bench model (`python3 -m model.bench`), which
+runs the transistor pulse and pin-level runs of the channel around csa_core at
+each corner, fits model/ to them and compares the charge gains. The planted
+faults are caught in the same run: the degeneration bias drawn on the wrong
+node in dac8 (function_typical), and the load replica's sink in bias_trim with
+9 units instead of 97, which takes the gain under 16 mV both on the
+transistors (charge_gain) and on the model (model_charge_gain).
+
+doc/datasheet.rst is the integrator's reference, with the characteristics over
+the corners, the usable code range, the trim procedure and the curves of the
+long records. What is not met yet is listed in signoff/pending, which CI
+prints. Only two targets of the design review remain there, each after three
+recorded attempts.
 
 ## Tools
 
@@ -105,19 +119,30 @@ make test
 also renders doc/plots/csa_core_layout.png. `make signoff` runs the whole
 sign-off of the channel, `make timing` runs each bench once at ss_cold and prints
 its wall time, and `make crossings` runs the short benches at the crossings of
-the ranges outside CI.
+the ranges outside CI. `make records` runs the long records on the model with
+their transistor points and redraws the datasheet's curves into doc/plots/
+(about 8 minutes), and `make plots` redraws them from the last records.
+
+Turn full-scale readings of idac_mon (code 255, trim 16) into trim codes, for
+one reading or a file of one reading a line:
+
+```
+python3 -m trim.trim 241.0
+python3 -m trim.trim readings.txt
+```
 
 ## Layout of the project
 
 | folder | content |
 |---|---|
 | cells/ | one subcircuit per block, csa_core and the livenc_channel macro |
-| benches/ | ngspice decks, the sensor model in lib/, the measurement scripts, hand benches of single blocks in blocks/ |
+| benches/ | ngspice decks, the sensor model in lib/, the measurement scripts, hand benches of single blocks in blocks/, the records' configuration in records/ |
 | trim/ | the trim procedure and the trim bench |
+| model/ | the channel model, its bench, the long records and their plots |
 | layout/ | the drawing script of csa_core and its picture |
 | signoff/ | livenc.toml, csa_core.toml, the copied limits and the pending list |
 | tests/ | pytest tests, their inputs in cases/ and the planted faults in faults/ |
-| doc/ | design review, design notes and plots |
+| doc/ | datasheet, design review, design notes and plots |
 
 ## Run times
 
