@@ -161,5 +161,5 @@ mismatch samples (`make timing`, one ngspice thread a run):
 | startup | 27.1 s |
 | trim | 17.0 s |
 
-A whole CI run (.ci/run on a clean clone with an empty HOME) took 6.6 minutes on
-8 cores.
+A whole CI run (.ci/run on a clean clone with an empty HOME) took 7.1 minutes on
+8 cores, with the model bench at three corners and the three planted faults.
