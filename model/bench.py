@@ -66,7 +66,7 @@ def channel_instances():
     return instances
 
 
-def channel_deck(header, netlist, code=20):
+def channel_deck(header, netlist, code=20, electrons=ELECTRONS):
     return "\n".join([
         "* model bench, transistor channel",
         f".include {header}",
@@ -75,7 +75,7 @@ def channel_deck(header, netlist, code=20):
         f".include {SENSOR}",
         "xdut in out vref_k iref dac0 dac1 dac2 dac3 dac4 dac5 dac6 dac7 trim0 trim1 trim2 trim3 trim4",
         "+ dac_test idac_mon vdd 0 livenc_channel",
-        f"xsensor in cdznte cdet={CDET} ileak={LEAKAGE} qe={ELECTRONS} t0={T0}",
+        f"xsensor in cdznte cdet={CDET} ileak={LEAKAGE} qe={int(electrons)} t0={T0}",
         ".save v(out) v(in) v(xdut.amp_out) v(xdut.tail_a) v(xdut.tail_b) v(xdut.deg_bias)",
         ".control",
         "set num_threads=1",

@@ -263,11 +263,7 @@ def trusted_charge(electrons, model, transistors, tolerance):
 
 
 def charge_deck(header, netlist, electrons):
-    deck = channel_deck(header, netlist)
-    old = f" qe={ELECTRONS} "
-    if old not in deck:
-        raise BenchError("the model bench's channel deck has no qe setting to change")
-    return deck.replace(old, f" qe={electrons} ", 1)
+    return channel_deck(header, netlist, electrons=electrons)
 
 
 def transistor_gain(inputs, electrons):
