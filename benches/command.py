@@ -1,3 +1,4 @@
+import math
 import os
 import re
 import subprocess
@@ -35,3 +36,12 @@ def run_ngspice(deck_text, name, workdir):
     (Path(workdir) / f"{name}.log").write_text(text)
     if result.returncode != 0 or re.search(r"\berror\b|timestep too small|simulation interrupted", text, re.I):
         raise BenchError(f"ngspice failed on {name}, see {name}.log")
+
+
+def print_figures(results):
+    """Print a bench's figures as `name = number`, refusing any that is not finite."""
+    for name, value in results.items():
+        if not math.isfinite(value):
+            raise BenchError(f"{name} is not finite")
+    for name, value in results.items():
+        print(f"{name} = {value:.6g}")

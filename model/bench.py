@@ -1,4 +1,3 @@
-import math
 import os
 import sys
 from pathlib import Path
@@ -11,7 +10,7 @@ from model.channel import Channel, ModelError
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 import measure  # noqa: E402
-from command import BenchError, environment, run_ngspice  # noqa: E402
+from command import BenchError, environment, print_figures, run_ngspice  # noqa: E402
 
 CHANNEL = ROOT / "cells" / "livenc_channel.spice"
 FIXTURE = ROOT / "benches" / "lib" / "fixture.spice"
@@ -221,10 +220,7 @@ def main():
         "transistor_gain_mv": transistor["gain_mv"],
         "pair_current_na": parameters.pair_current * 1e9,
     }
-    for name, value in results.items():
-        if not math.isfinite(value):
-            raise BenchError(f"{name} is not finite")
-        print(f"{name} = {value:.6g}")
+    print_figures(results)
     return 0
 
 

@@ -1,4 +1,3 @@
-import math
 import os
 import re
 import sys
@@ -10,7 +9,7 @@ from trim.trim import code_for
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 import measure  # noqa: E402
-from command import BenchError, environment, run_ngspice  # noqa: E402,F401
+from command import BenchError, environment, print_figures, run_ngspice  # noqa: E402,F401
 
 LSB_NA = 1.0
 CODES = 255
@@ -178,10 +177,7 @@ def main():
         "rout_error_pct": 100 * (readings["corner_high"] - readings["corner_low"]) / full_scale,
         "full_scale_na": full_scale,
     }
-    for name, value in results.items():
-        if not math.isfinite(value):
-            raise BenchError(f"{name} is not finite")
-        print(f"{name} = {value:.6g}")
+    print_figures(results)
     return 0
 
 
