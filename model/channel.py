@@ -106,6 +106,19 @@ def _array(value, name, source):
     return array
 
 
+def pair_admittance(frequency, mk1, mk2, slope, thermal_voltage, mirror_ratio, hold_time):
+    """Small-signal admittance of the pair and of MC through the hold, at the pair's currents."""
+    hold = mirror_ratio / (1 + 2j * np.pi * frequency * hold_time)
+    pair = np.zeros((COUNT, COUNT), dtype=complex)
+    pair[IN, TAIL_A] = -mk1 / thermal_voltage
+    pair[TAIL_A, TAIL_A] = mk1 / thermal_voltage
+    pair[TAIL_B, OUT] = -mk2 / (slope * thermal_voltage)
+    pair[TAIL_B, TAIL_B] = mk2 / thermal_voltage
+    pair[IN, OUT] = -hold * mk2 / (slope * thermal_voltage)
+    pair[IN, TAIL_B] = hold * mk2 / thermal_voltage
+    return pair
+
+
 def induced_current(t, charges, collection=COLLECTION_S):
     """Current the sensor sinks from the pixel for a list of (time, electrons)."""
     current = np.zeros_like(np.asarray(t, dtype=float))
@@ -259,14 +272,7 @@ class Channel:
         p = self.parameters
         omega = 2 * np.pi * frequency
         mk1, mk2 = self.pair(self.rest[:COUNT])
-        hold = p.mirror_ratio / (1 + 1j * omega * p.hold_time)
-        pair = np.zeros((COUNT, COUNT), dtype=complex)
-        pair[IN, TAIL_A] = -mk1 / p.thermal_voltage
-        pair[TAIL_A, TAIL_A] = mk1 / p.thermal_voltage
-        pair[TAIL_B, OUT] = -mk2 / (p.slope * p.thermal_voltage)
-        pair[TAIL_B, TAIL_B] = mk2 / p.thermal_voltage
-        pair[IN, OUT] = -hold * mk2 / (p.slope * p.thermal_voltage)
-        pair[IN, TAIL_B] = hold * mk2 / p.thermal_voltage
+        pair = pair_admittance(frequency, mk1, mk2, p.slope, p.thermal_voltage, p.mirror_ratio, p.hold_time)
         return self.conductance + 1j * omega * self.capacitance + pair
 
     def feedback_transconductance(self, frequency):

@@ -1,7 +1,7 @@
 import numpy as np
 from scipy.optimize import least_squares
 
-from model.channel import COUNT, IN, OUT, TAIL_A, TAIL_B, ModelError, Parameters
+from model.channel import COUNT, IN, OUT, TAIL_A, TAIL_B, ModelError, Parameters, pair_admittance
 
 # the conductances and capacitances are read near the pulse's rise, which sets the gain
 BAND_HZ = 10e6
@@ -117,14 +117,7 @@ def parameters(frequency, admittance, follower, dac_tail_sink, dac_deg_source, l
 
     # the network without the pair and MC, at the band frequency
     omega = 2 * np.pi * frequency[band]
-    hold = mirror_ratio / (1 + 1j * omega * hold_time)
-    pair = np.zeros((COUNT, COUNT), dtype=complex)
-    pair[IN, TAIL_A] = -mk1 / thermal_voltage
-    pair[TAIL_A, TAIL_A] = mk1 / thermal_voltage
-    pair[TAIL_B, OUT] = -mk2 / (slope * thermal_voltage)
-    pair[TAIL_B, TAIL_B] = mk2 / thermal_voltage
-    pair[IN, OUT] = -hold * mk2 / (slope * thermal_voltage)
-    pair[IN, TAIL_B] = hold * mk2 / thermal_voltage
+    pair = pair_admittance(frequency[band], mk1, mk2, slope, thermal_voltage, mirror_ratio, hold_time)
     rest = admittance[band] - pair
 
     follower_gain, follower_time = follower_response(frequency, follower)
