@@ -9,11 +9,19 @@ xsensor in cdznte cdet=30f ileak=1n qe=0 t0=1u
 .control
 set num_threads=1
 echo "" > tail_code.txt
+* the DAC's current at each code is read at idac_mon held at the tails' rest voltage
 foreach value 1 2 5 10 20 40 60 80 100 120 140 160 180 200 220 240 255
   alterparam code=$value
+  alterparam dac_test=0
   reset
   op
-  let current = @n.xdut.xdac.xta.nsg13_lv_nmos[ids] + @n.xdut.xdac.xtb.nsg13_lv_nmos[ids]
+  let tail_mean = (v(xdut.tail_a) + v(xdut.tail_b)) / 2
+  set tail_text = "$&tail_mean"
+  alterparam dac_test=1
+  alterparam vmon=$tail_text
+  reset
+  op
+  let current = -i(vmon)
   echo "$value $&current" >> tail_code.txt
 end
 .endc
