@@ -47,7 +47,7 @@ crossings: setup layout
 # the long records of the model against the transistors, outside CI, two runs at a time
 RECORDS := build/records
 
-.PHONY: records plots
+.PHONY: records plots noise-breakdown
 records: setup layout
 	signoff sim $(CONFIG) model --corner tt,ss_cold,ff_hot --samples 0 -j 2 --out $(RECORDS)/sim.model
 	signoff sim $(CONFIG) noise --corner tt --samples 0 --at cdet=0,30f,100f -j 2 --out $(RECORDS)/sim.noise
@@ -58,6 +58,13 @@ records: setup layout
 		--out $(RECORDS)/sim.tail_code
 	$(PYTHON) -m model.records $(RECORDS)
 	$(PYTHON) -m model.plots $(RECORDS)/curves.json doc/plots
+
+# each noise source's share of the output noise, extracted at tt and ff_hot and schematic at tt
+noise-breakdown: setup layout
+	signoff sim benches/records/livenc_records.toml noise_detail --corner tt,ff_hot --samples 0 -j 2 \
+		--out $(RECORDS)/sim.noise_detail
+	signoff sim benches/records/livenc_records.toml noise_detail --corner tt --schematic --samples 0 \
+		--out $(RECORDS)/sim.noise_detail_schematic
 
 # the plots again from the curves of the last records
 plots: setup

@@ -426,6 +426,46 @@ def enc(noise_rms, gain_volts, electrons):
     return {"enc_e": noise_rms / (gain_volts / electrons)}
 
 
+def noise_shares(path, count=10):
+    """Each noise source's share in % of the output noise power, from `print all` of an ngspice
+    noise summary (noise2), the largest first. A device's total stands beside its parts
+    (NAME_idid, NAME_thermal), and only the totals count."""
+    values = {}
+    try:
+        with open(path) as handle:
+            lines = handle.read().splitlines()
+    except OSError as error:
+        raise MeasureError(f"{path}: cannot read ({error.strerror})") from None
+    for number, line in enumerate(lines, 1):
+        if not line.startswith("onoise_total"):
+            continue
+        name, _, text = line.partition("=")
+        if not text.strip():
+            raise MeasureError(f"{path}:{number}: no value in {line.strip()[:60]!r}")
+        values[name.strip()] = spice_number(text)
+    if "onoise_total" not in values:
+        raise MeasureError(f"{path}: lacks onoise_total")
+    total = values.pop("onoise_total")
+    if total <= 0:
+        raise MeasureError(f"{path}: output noise is not positive")
+    sources = [name for name in values
+               if not any(name[:index] in values for index, letter in enumerate(name) if letter == "_"
+                          and index > len("onoise_total"))]
+    if not sources:
+        raise MeasureError(f"{path}: no noise source is listed")
+    shares = {}
+    for name in sources:
+        device = name[len("onoise_total_"):]
+        device = device.split(".", 1)[1] if device[:2] in ("n.", "r.") else device
+        device = device.rsplit(".", 1)[0] if ".nsg13_lv_" in device else device
+        shares[device] = shares.get(device, 0.0) + 100 * (values[name] / total) ** 2
+    largest = sorted(shares.items(), key=lambda item: -item[1])[:count]
+    figures = {"output_noise_mv": total * 1e3}
+    for device, share in largest:
+        figures["share_" + device.replace(".", "_") + "_pct"] = share
+    return figures
+
+
 def _vectors(path, counts):
     t, vectors = read_wrdata(resolve_path(path))
     if len(vectors) not in counts:
@@ -509,6 +549,10 @@ def _run_code_range(args):
     return code_range(table[:, 0], table[:, 1], args.limit)
 
 
+def _run_noise_shares(args):
+    return noise_shares(resolve_path(args.file), args.count)
+
+
 def _parser():
     parser = argparse.ArgumentParser(
         prog="measure.py", description="Figures from ngspice wrdata files.")
@@ -553,6 +597,11 @@ def _parser():
     command.add_argument("file")
     command.add_argument("--limit", type=number, default=5.0, help="deviation, %%")
     command.set_defaults(run=_run_code_range)
+
+    command = commands.add_parser("noise-shares", help="ngspice noise summary, print all")
+    command.add_argument("file")
+    command.add_argument("--count", type=int, default=10, help="largest shares printed")
+    command.set_defaults(run=_run_noise_shares)
 
     command = commands.add_parser("enc", help="pulse run and output noise spectrum")
     command.add_argument("pulse_file")

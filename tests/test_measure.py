@@ -575,3 +575,46 @@ def test_code_range_needs_the_reference_code(tmp_path):
     path = tmp_path / "tail_code.txt"
     path.write_text("20 2e-08\n120 abc\n")
     assert run_cli("code-range", str(path)).returncode != 0
+
+
+def test_noise_shares_count_device_totals_alone():
+    figures = measure.noise_shares(CASES / "noise_summary.txt")
+    assert figures["output_noise_mv"] == pytest.approx(5.0)
+    assert figures["share_xdut_xcore_xfb_xmc_pct"] == pytest.approx(56.0, abs=1e-6)
+    assert figures["share_xdut_xcore_xfb_xmk1_pct"] == pytest.approx(36.0, abs=1e-6)
+    assert figures["share_xsensor_rshot_pct"] == pytest.approx(4.0, abs=1e-6)
+    assert not any("idid" in name or "thermal" in name for name in figures)
+
+
+def test_noise_shares_list_the_largest_first_in_either_order(tmp_path):
+    lines = (CASES / "noise_summary.txt").read_text().splitlines()
+    reversed_path = tmp_path / "reversed.txt"
+    reversed_path.write_text("\n".join(reversed(lines)) + "\n")
+    for path in (CASES / "noise_summary.txt", reversed_path):
+        shares = [name for name in measure.noise_shares(path) if name.startswith("share_")]
+        assert shares[:3] == ["share_xdut_xcore_xfb_xmc_pct", "share_xdut_xcore_xfb_xmk1_pct",
+                              "share_xsensor_rshot_pct"]
+
+
+def test_noise_shares_keep_only_the_largest(tmp_path):
+    figures = measure.noise_shares(CASES / "noise_summary.txt", count=1)
+    assert [name for name in figures if name.startswith("share_")] == ["share_xdut_xcore_xfb_xmc_pct"]
+
+
+def test_noise_shares_refuse_a_missing_total(tmp_path):
+    path = tmp_path / "no_total.txt"
+    path.write_text("".join(line + "\n" for line in (CASES / "noise_summary.txt").read_text().splitlines()
+                            if not line.startswith("onoise_total =")))
+    with pytest.raises(MeasureError, match="lacks onoise_total"):
+        measure.noise_shares(path)
+
+
+def test_noise_shares_refuse_a_garbled_value(tmp_path):
+    path = tmp_path / "garbled.txt"
+    path.write_text((CASES / "noise_summary.txt").read_text().replace("3.7416573868e-03", "3.74e-0x"))
+    with pytest.raises(MeasureError, match="not a number"):
+        measure.noise_shares(path)
+
+
+def test_noise_shares_refuse_a_missing_file(tmp_path):
+    assert run_cli("noise-shares", str(tmp_path / "absent.txt")).returncode == 1

@@ -1,0 +1,20 @@
+livenc noise by device
+.include $ROOT/benches/lib/fixture.spice
+.include $ROOT/benches/lib/cdznte.spice
+
+.param cdet=30f
+xdut in out vref_k iref dac0 dac1 dac2 dac3 dac4 dac5 dac6 dac7 trim0 trim1 trim2 trim3 trim4
++ dac_test idac_mon vdd 0 livenc_channel
+xsensor in cdznte cdet={cdet} ileak=1n qe=1000 t0=1u
+
+* reference input for .noise only; it carries no current
+iac 0 in dc 0 ac 1
+
+.control
+set num_threads=1
+* one summary over the whole band gives each source's integrated output noise in noise2
+noise v(out) iac dec 20 1k 1g 1
+setplot noise2
+print all > detail.txt
+.endc
+.end
