@@ -262,3 +262,69 @@ or longer top section adds tail capacitance that the lead capacitors were
 not sized for, so the undershoot grew to 1.5 to 2.4 mV. At 70 C the 0.15 V
 end of the window is only about 5 UT, where a stack of the kit's devices
 alone loses 1.5 to 3.7 % of its current, so the mirror was left as it is.
+
+ENC raised by the compensation device's gate noise
+--------------------------------------------------
+
+The ENC at 30 fF and tt rose from 97.7 e in the first transistor channel to
+109.0 e on the present schematic and 115.2 e on the extracted core (125.1 e at
+ff_hot), from the noise bench (``signoff sim signoff/livenc.toml noise``, with
+``--schematic`` for the schematic, and the first channel's own configuration).
+``make noise-breakdown`` splits the integrated output noise by device
+(benches/records/noise_detail.sp, one noise summary over 1 kHz to 1 GHz).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Device
+     - First channel, schematic, tt
+     - Schematic, tt
+     - Extracted, tt
+     - Extracted, ff_hot
+   * - MC, compensation copy
+     - 43.1 %
+     - 55.8 %
+     - 52.2 %
+     - 52.6 %
+   * - MK1, pair
+     - 12.6 %
+     - 9.8 %
+     - 10.7 %
+     - 10.0 %
+   * - M1, input device
+     - 13.4 %
+     - 8.7 %
+     - 9.2 %
+     - 8.3 %
+   * - M3, amplifier load
+     - 8.1 %
+     - 5.1 %
+     - 5.1 %
+     - 4.5 %
+   * - MR, degeneration
+     -
+     - 2.8 %
+     - 3.1 %
+     - 3.5 %
+   * - sensor leakage shot noise
+     - 2.1 %
+     - 1.9 %
+     - 2.1 %
+     - 2.1 %
+   * - output noise, rms
+     - 2.07 mV
+     - 2.57 mV
+     - 2.34 mV
+     - 2.68 mV
+
+In the extraction MC is the two fingers X14 and X19 (drain in, gate md), MK1
+the fingers X4 and X11, M1 is X12 and M3 is X13. The output noise power on the
+schematic grew from 4.27 to 6.58 mV2, and MC's share of it from 1.84 to
+3.67 mV2, which is 79 % of the growth. Of MC's share, the induced gate noise
+grew from 0.64 to 2.31 mV2 and the drain current noise only from 1.20 to
+1.36 mV2. MC and MD changed from 2u/4u to 0.6u/12u to hold the undershoot of
+the charge that a pulse leaves on Ch under the return band. The long channel
+at a low transconductance raises the gate noise that MC's channel couples
+into its gate and on to in. The lower shares of M1, MK1 and M3 follow from
+the larger total, as their own noise power stayed within 10 %.
