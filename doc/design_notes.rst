@@ -324,7 +324,7 @@ schematic grew from 4.27 to 6.58 mV2, and MC's share of it from 1.84 to
 3.67 mV2, which is 79 % of the growth. Of MC's share, the induced gate noise
 grew from 0.64 to 2.31 mV2 and the drain current noise only from 1.20 to
 1.36 mV2. MC and MD changed from 2u/4u to 0.6u/12u to hold the undershoot of
-the charge that a pulse leaves on Ch under the return band. The long channel
-at a low transconductance raises the gate noise that MC's channel couples
-into its gate and on to in. The lower shares of M1, MK1 and M3 follow from
+the charge that a pulse leaves on Ch under the return band, and the kit's
+model gives the longer channel at its lower transconductance far more
+induced gate noise. The lower shares of M1, MK1 and M3 follow from
 the larger total, as their own noise power stayed within 10 %.
