@@ -1,0 +1,4 @@
+.subckt garbled d g s b
+X0 d g s b sg13_lv_nmos w=2u l=4u
+X1 d g s b sg13_lv_nmos ad=0.6#8p w=2u l=4u
+.ends garbled

@@ -1,0 +1,2 @@
+.subckt open d g s b
+X0 d g s b sg13_lv_nmos w=2u l=4u

@@ -1,0 +1,3 @@
+.subckt short d g s b
+X0 d g s b sg13_lv_nmos ad=0.68p pd=4.68u as=0.68p ps=4.68u w=2u
+.ends short
