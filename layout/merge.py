@@ -66,10 +66,10 @@ class Group:
                 value = sum(count * number(params[key], where) for count, params in zip(counts, self.members))
                 value = f"{value / total:.6g}"
             elif key == "m":
-                value, seen_m = f"{total:g}", True
+                value, seen_m = f"{total:.12g}", True
             words.append(f"{name}={value}")
         if not seen_m:
-            words.append(f"m={total:g}")
+            words.append(f"m={total:.12g}")
         return " ".join(words)
 
 
