@@ -69,9 +69,11 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 .PHONY: layout layout-plot
 layout:
 	$(PYTHON_EXE) layout/csa_core.py
+	$(PYTHON_EXE) layout/pmos_sf.py
 
 layout-plot: layout
 	$(PYTHON_EXE) layout/plot.py build/gds/csa_core.gds doc/plots/csa_core_layout.png
+	$(PYTHON_EXE) layout/plot.py build/gds/pmos_sf.gds doc/plots/pmos_sf_layout.png --width 400
 
 clean:
 	rm -rf build

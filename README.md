@@ -10,7 +10,8 @@ leakage. The pair sits on two tails, each sunk by half of the DAC, with a
 degeneration device between them that keeps the feedback damped at every code.
 A cascoded bias mirror with a 5-bit trim divides a 1 uA reference down to the
 DAC's 1 nA unit, and a PMOS source follower drives the next stage. The channel
-draws under 10 uW. The core of amplifier and feedback, csa_core, is drawn.
+draws under 10 uW. The core of amplifier and feedback, csa_core, and the
+follower, pmos_sf, are drawn.
 
 ```
                          vref_k
@@ -59,6 +60,13 @@ with code 20, 30 fF and 1 nA of leakage unless a row says otherwise.
 The drawn core passes `signoff run signoff/csa_core.toml` (DRC, LVS, extraction,
 and its own bench: 1000 electrons return in at most 1000 ns). It covers
 954 um2, with 60 fF of extracted wiring capacitance.
+
+The drawn follower passes `signoff run signoff/pmos_sf.toml` (DRC, LVS,
+extraction, and its bench follower: the gain from in to out at 1 MHz with the
+gate at 0.3 V and 100 fF on out). On its extraction the gain is 0.992 at tt,
+0.991 at ss_cold and 0.992 at ff_hot, against at least 0.9. It covers 69.4 um2,
+with 4.2 fF of extracted wiring capacitance. The channel's rows above still
+simulate the follower's schematic.
 
 At code 255 the pulse bench reads the rest point of the tails. They sit at 104,
 56 and 164 mV at tt, ss_cold and ff_hot, and the DAC outputs sink 250, 215 and
@@ -115,8 +123,8 @@ Run the tests:
 make test
 ```
 
-`make layout` draws csa_core into build/gds/csa_core.gds, and `make layout-plot`
-also renders doc/plots/csa_core_layout.png. `make signoff` runs the whole
+`make layout` draws csa_core and pmos_sf into build/gds/, and `make layout-plot`
+also renders doc/plots/csa_core_layout.png and doc/plots/pmos_sf_layout.png. `make signoff` runs the whole
 sign-off of the channel, `make timing` runs each bench once at ss_cold and prints
 its wall time, and `make crossings` runs the short benches at the crossings of
 the ranges outside CI. `make records` runs the long records on the model with
@@ -139,7 +147,7 @@ python3 -m trim.trim readings.txt
 | benches/ | ngspice decks, the sensor model in lib/, the measurement scripts, hand benches of single blocks in blocks/, the records' configuration in records/ |
 | trim/ | the trim procedure and the trim bench |
 | model/ | the channel model, its bench, the long records and their plots |
-| layout/ | the drawing script of csa_core and its picture |
+| layout/ | the drawing scripts of csa_core and pmos_sf with their shared helpers, the merge of parallel devices in Magic's extraction, and the picture script |
 | signoff/ | livenc.toml, csa_core.toml, the copied limits and the pending list |
 | tests/ | pytest tests, their inputs in cases/ and the planted faults in faults/ |
 | doc/ | datasheet, design review, design notes and plots |
