@@ -47,7 +47,7 @@ crossings: setup layout
 # the long records of the model against the transistors, outside CI, two runs at a time
 RECORDS := build/records
 
-.PHONY: records plots noise-breakdown
+.PHONY: records plots noise-breakdown cdet-record
 records: setup layout
 	signoff sim $(CONFIG) model --corner tt,ss_cold,ff_hot --samples 0 -j 2 --out $(RECORDS)/sim.model
 	signoff sim $(CONFIG) noise --corner tt --samples 0 --at cdet=0,30f,100f -j 2 --out $(RECORDS)/sim.noise
@@ -58,6 +58,11 @@ records: setup layout
 		--out $(RECORDS)/sim.tail_code
 	$(PYTHON) -m model.records $(RECORDS)
 	$(PYTHON) -m model.plots $(RECORDS)/curves.json doc/plots
+
+# the pulse and the margins with 100 and 200 fF of detector capacitance, outside CI
+cdet-record: setup layout
+	signoff sim $(CONFIG) pulse stability stability_high_code --corner tt,ss_cold,ff_hot --samples 0 --at cdet=100f,200f -j 3 \
+		--out $(RECORDS)/sim.cdet
 
 # each noise source's share of the output noise, extracted at tt and ff_hot and schematic at tt
 noise-breakdown: setup layout
