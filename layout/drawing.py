@@ -92,6 +92,7 @@ def read_lines(path):
 
 
 def read_subcircuits(paths):
+    """Each subcircuit's ports, elements and parameter defaults."""
     found, inside = {}, None
     for path in paths:
         for line in read_lines(path):
@@ -99,7 +100,9 @@ def read_subcircuits(paths):
             head = words[0].lower()
             if head == ".subckt":
                 inside = words[1]
-                found[inside] = ([word for word in words[2:] if "=" not in word], [])
+                ports = [word for word in words[2:] if "=" not in word and word.lower() != "params:"]
+                defaults = dict(word.lower().split("=", 1) for word in words[2:] if "=" in word)
+                found[inside] = (ports, [], defaults)
             elif head == ".ends":
                 inside = None
             elif inside and not head.startswith("."):
@@ -109,16 +112,40 @@ def read_subcircuits(paths):
     return found
 
 
-def flatten(subcircuits, name, nets=None, devices=None):
-    ports, elements = subcircuits[name]
+def resolve(text, scope):
+    """A value, with a {name} taken from the enclosing subcircuit's parameters."""
+    word = text.strip()
+    if word.startswith("{") and word.endswith("}"):
+        name = word[1:-1].strip().lower()
+        if name not in scope:
+            raise SystemExit(f"the parameter {name} is not defined where {text} is used")
+        return scope[name]
+    return word
+
+
+def flatten(subcircuits, name, nets=None, devices=None, scope=None, path=None):
+    """The devices under a subcircuit, keyed by element name.
+
+    With path set (the top's own is ""), devices and inner nets are named after their instances, as
+    XU7.XA and XU7.a, which a cell that repeats one subcircuit needs.
+    """
+    ports, elements, defaults = subcircuits[name]
     mapping = dict(zip(ports, nets or ports))
     devices = {} if devices is None else devices
+    scope = {key: resolve(value, {}) for key, value in defaults.items()} if scope is None else scope
     for element, nodes, model, values in elements:
-        local = [mapping.get(node, f"{name}.{node}") for node in nodes]
+        values = {key: resolve(value, scope) for key, value in values.items()}
+        if path is None:
+            local = [mapping.get(node, f"{name}.{node}") for node in nodes]
+            key = element.upper()
+        else:
+            local = [mapping.get(node, f"{path}{node}") for node in nodes]
+            key = f"{path}{element}".upper()
         if model in subcircuits:
-            flatten(subcircuits, model, local, devices)
+            inner = {k: resolve(v, {}) for k, v in subcircuits[model][2].items()}
+            inner.update(values)
+            flatten(subcircuits, model, local, devices, inner, None if path is None else f"{path}{element}.")
             continue
-        key = element.upper()
         if key in devices:
             raise SystemExit(f"{key} appears twice in the schematic")
         devices[key] = Device(
@@ -351,6 +378,16 @@ def stub(canvas, column, y, via=True):
         canvas.via(column.x, y, "m1", "m2", lower_pad=WIRE, upper_pad=WIRE)
 
 
+def land(canvas, x, y0, metal0, y1, metal1):
+    """A Metal3 run at x from a wire on metal0 at y0 to one on metal1 at y1."""
+    for y, metal in ((y0, metal0), (y1, metal1)):
+        if metal != "m3":
+            low, high = sorted((metal, "m3"), key=METALS.index)
+            canvas.via(x, y, low, high, lower_pad=None if low == "m1" else WIRE, upper_pad=WIRE)
+    # past the end vias far enough for the endcap rules
+    canvas.vwire("m3", x, min(y0, y1) - 0.15, max(y0, y1) + 0.15)
+
+
 # substrate and well ties
 
 def contacts(canvas, x0, x1, y):
@@ -366,6 +403,17 @@ def ptap(canvas, x0, x1, y):
     canvas.rect("psd", x0 - 0.1, y - 0.25, x1 + 0.1, y + 0.25)
     contacts(canvas, x0, x1, y)
     canvas.hwire("m1", x0, x1, y, 0.30)
+
+
+def ptap_column(canvas, x, y0, y1):
+    """A substrate tie strip standing upright, centred on x."""
+    canvas.rect("activ", x - 0.15, y0, x + 0.15, y1)
+    canvas.rect("psd", x - 0.25, y0 - 0.1, x + 0.25, y1 + 0.1)
+    count = int((y1 - y0 - 0.14 + 0.24) // 0.4)
+    first = (y0 + y1) / 2 - (count - 1) * 0.2
+    for index in range(count):
+        canvas.square("cont", x, first + index * 0.4, CONT)
+    canvas.vwire("m1", x, y0, y1, 0.30)
 
 
 def ntap(canvas, x0, x1, y):
@@ -507,6 +555,18 @@ def row_tracks(canvas, fingers, heights, ends):
         canvas.hwire("m2", x0 if left is None else min(left, x0), x1 if right is None else max(right, x1), y)
 
 
+def interleave(counts):
+    """A sequence holding each key counts[key] times, every key spread evenly along it."""
+    total = sum(counts.values())
+    placed = dict.fromkeys(counts, 0)
+    sequence = []
+    for step in range(1, total + 1):
+        key = max(counts, key=lambda name: (counts[name] * step / total - placed[name], counts[name]))
+        placed[key] += 1
+        sequence.append(key)
+    return sequence
+
+
 def row_centre(fingers):
     return (fingers[0].left + fingers[-1].right) / 2
 
@@ -521,8 +581,8 @@ def gate_middle(fingers):
 
 # command line
 
-def main(top, schematics, output, draw, argv=None):
-    """Read a cell's schematic, draw it and write its GDS."""
+def main(top, schematics, output, draw, argv=None, paths=False):
+    """Read a cell's schematic, draw it and write its GDS; paths names devices after their instances."""
     parser = argparse.ArgumentParser(description=f"Draw {top} from its schematic.")
     parser.add_argument("--schematic", nargs="+", default=schematics)
     parser.add_argument("--output", default=output)
@@ -530,6 +590,6 @@ def main(top, schematics, output, draw, argv=None):
     subcircuits = read_subcircuits([ROOT / path for path in args.schematic])
     if top not in subcircuits:
         raise SystemExit(f"the schematic holds no subcircuit {top}")
-    devices = flatten(subcircuits, top)
+    devices = flatten(subcircuits, top, path="" if paths else None)
     canvas = draw(devices, subcircuits[top][0])
     canvas.write(ROOT / args.output)
