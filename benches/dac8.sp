@@ -1,5 +1,8 @@
 livenc dac8 alone
-.param b0=0 b1=0 b2=0 b3=0 b4=0 b5=0 b6=0 b7=0
+
+* operating points only: at code 0 every mirror carries leakage alone, and with reltol=1e-4 Newton
+* does not always settle those nodes at ss_cold, while 1e-3 is ample for currents of nA
+.option reltol=1e-3
 
 xdut dac0 dac1 dac2 dac3 dac4 dac5 dac6 dac7 dac_test vbn_dac tail_a tail_b deg_bias idac_mon vdd 0 dac8
 
@@ -26,15 +29,16 @@ rdeg deg_bias deg_hold 1k
 vmon mon_hold 0 0.2
 rmon idac_mon mon_hold 1k
 
-* static inputs, steered to the tails
-vdac0 d0 0 {vdd*b0}
-vdac1 d1 0 {vdd*b1}
-vdac2 d2 0 {vdd*b2}
-vdac3 d3 0 {vdd*b3}
-vdac4 d4 0 {vdd*b4}
-vdac5 d5 0 {vdd*b5}
-vdac6 d6 0 {vdd*b6}
-vdac7 d7 0 {vdd*b7}
+* static inputs, steered to the tails; bits 2 and 4 follow a sweep from code 20 down to code 0
+vsweep sweep 0 1
+vdac0 d0 0 0
+vdac1 d1 0 0
+edac2 d2 0 sweep 0 {vdd}
+vdac3 d3 0 0
+edac4 d4 0 sweep 0 {vdd}
+vdac5 d5 0 0
+vdac6 d6 0 0
+vdac7 d7 0 0
 vtest dt 0 0
 rdac0 d0 dac0 1k
 rdac1 d1 dac1 1k
@@ -48,26 +52,17 @@ rtest dt dac_test 1k
 
 .control
 set num_threads=1
-op
+* code 0 starts from the code-20 point: with every bit off the mirrors carry only leakage, and an
+* operating point from scratch does not always converge there
+dc vsweep 1 0 -0.05
 let sink = -i(vtail_a) - i(vtail_b)
+let last = length(sink) - 1
 let held = abs(v(ref_drain) - 0.2) lt 1e-3 and abs(v(tail_a) - 0.2) lt 5e-3 and abs(v(tail_b) - 0.2) lt 5e-3
-set sink_0 = $&sink
-set held_0 = $&held
-
-* code 20: bits 2 and 4
-alterparam b2 = 1
-alterparam b4 = 1
-reset
-op
-let sink = -i(vtail_a) - i(vtail_b)
-let held = abs(v(ref_drain) - 0.2) lt 1e-3 and abs(v(tail_a) - 0.2) lt 5e-3 and abs(v(tail_b) - 0.2) lt 5e-3
-
-* the operating points count only where the loop and the tails were held
-if $held_0 and held
-  let code20_na = 1e9 * (sink - $sink_0)
+if length(sink) eq 21 and held[0] and held[last]
+  let code20_na = 1e9 * (sink[0] - sink[last])
   echo "code20_na = $&code20_na"
 else
-  echo "code20_na not measured: the reference loop or the tails were not held"
+  echo "code20_na not measured: the sweep stopped early, or the reference loop or the tails were not held"
 end
 .endc
 .end
