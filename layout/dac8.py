@@ -26,6 +26,7 @@ FINGER_PITCH = 1.1   # output mirror fingers
 LEVEL_PITCH = 2.2    # output mirror levels, three tracks between each two
 SWITCH_PITCH = 3     # bit switches, in rows of the array
 END = 0.15           # a wire runs this far past the via at its end, for the endcap rules
+TAIL_APART = 8       # rows between a replica sink and its tail line, which keeps the two tails apart
 
 
 def chain(devices, prefix, top_net):
@@ -110,6 +111,16 @@ def assign(groups, columns):
         grid[row][column] = first
         grid[rows - 1 - row][columns - 1 - column] = second
     grid[rows // 2][columns // 2] = centre_group
+
+    # the tails' replica sinks go beside the centre unit, which keeps the tail lines short
+    for couple in couples:
+        row, column = next((r, c) for r, c in free if grid[r][c] == couple[0] and grid[rows - 1 - r][columns - 1 - c] == couple[1])
+        near = (rows // 2 - 1, columns // 2)
+        for (one_row, one_column), (other_row, other_column) in (((row, column), near),
+                                                                 ((rows - 1 - row, columns - 1 - column),
+                                                                  (rows - 1 - near[0], columns - 1 - near[1]))):
+            grid[one_row][one_column], grid[other_row][other_column] = (
+                grid[other_row][other_column], grid[one_row][one_column])
     return grid
 
 
@@ -275,7 +286,9 @@ def draw_mirror(canvas, stacks, x, y_bottom):
     starts += [second + FINGER_PITCH * index for index in range(len(half))]
 
     ys = [y_bottom + 1.2 + LEVEL_PITCH * (levels - 1 - level) for level in range(levels)]
-    top_tracks = {key: ys[0] + 1.0 + 0.5 * index for index, (key, _) in enumerate(stacks)}
+    # the diode stack's track runs between the two outputs, whose coupling would bypass the degeneration
+    order = [stacks[1][0], stacks[0][0], stacks[2][0]]
+    top_tracks = {key: ys[0] + 1.0 + 0.5 * order.index(key) for key, _ in stacks}
     vss_track = ys[-1] - 0.55
     for level, y in enumerate(ys):
         below = {key: y - 0.55 - 0.5 * index for index, (key, _) in enumerate(stacks)}
@@ -370,9 +383,17 @@ def draw(devices, ports):
     for bit in range(len(bits)):
         group = by_drain[switch_stacks[bit][-1].source]
         drains[group.name] = 1 + SWITCH_PITCH * bit
+    # a single unit's drain line runs beside its row, the rest from the top down
     late = [group for group in groups if group.name not in drains]
     for offset, group in enumerate(late):
-        drains[group.name] = len(boundaries) - 2 - 4 * offset
+        rows_of = [row for row, names in enumerate(grid) if group.name in names]
+        if len(rows_of) == 1:
+            row = rows_of[0]
+            drains[group.name] = row - 1 - TAIL_APART if row < len(grid) // 2 else row - 2 + TAIL_APART
+        else:
+            drains[group.name] = len(boundaries) - 2 - 4 * offset
+    if len(set(drains.values())) != len(drains):
+        raise SystemExit("two drain lines of the array fall on one row boundary")
     for group in groups:
         lines[group.name, 0] = boundaries[drains[group.name]]
         free.remove(drains[group.name])
@@ -532,6 +553,8 @@ def draw(devices, ports):
         track_y, _, track_end = mirror["tracks"][net]
         canvas.hwire("m2", x - END, mirror["left"] + 1.5, track_y)
         land(canvas, x, track_y, "m2", y, "m1")
+    shield_y = mirror["tracks"][copy_net][0]
+    canvas.hwire("m2", joins[0][0] - 1.0, mirror["copy"], shield_y)
 
     canvas.write_pins(ports)
     return canvas
