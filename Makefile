@@ -64,15 +64,17 @@ plots: setup
 	$(PYTHON) -m model.plots $(RECORDS)/curves.json doc/plots
 
 # the drawn leaves, with a Python that has the klayout module; dac8 is simulated as Magic's netlist
-# with its exactly parallel devices merged
+# with its exactly parallel devices merged, and a dac8 that does not match its schematic is left with
+# no netlist, so that signoff's lvs names the fault
 PYTHON_EXE ?= /opt/eda/bin/python3
 
 .PHONY: layout layout-plot
 layout:
 	$(PYTHON_EXE) layout/csa_core.py
 	$(PYTHON_EXE) layout/dac8.py
-	signoff extract signoff/dac8.toml dac8 -D merged=
-	python3 layout/merge.py build/extracted/dac8.spice build/extracted/dac8.merged.spice
+	rm -f build/extracted/dac8.spice build/extracted/dac8.merged.spice
+	signoff extract signoff/dac8.toml dac8 -D merged= || echo "dac8 does not match its schematic: no extraction" >&2
+	test ! -f build/extracted/dac8.spice || python3 layout/merge.py build/extracted/dac8.spice build/extracted/dac8.merged.spice
 
 layout-plot: layout
 	$(PYTHON_EXE) layout/plot.py build/gds/csa_core.gds doc/plots/csa_core_layout.png
