@@ -78,6 +78,7 @@ layout:
 
 layout-plot: layout
 	$(PYTHON_EXE) layout/plot.py build/gds/csa_core.gds doc/plots/csa_core_layout.png
+	$(PYTHON_EXE) layout/plot.py build/gds/dac8.gds doc/plots/dac8_layout.png --width 1200
 
 clean:
 	rm -rf build

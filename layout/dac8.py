@@ -24,6 +24,7 @@ EDGE_GAP = 0.9       # from a dummy row to the array, room for the gate contacts
 SPARE_GAP = 0.6      # around the first and last rows, so that a spare unit's gate can be cut off
 FINGER_PITCH = 1.1   # output mirror fingers
 LEVEL_PITCH = 2.2    # output mirror levels, three tracks between each two
+TOP_PITCH = 1.0      # output mirror tracks above its first level
 SWITCH_PITCH = 3     # bit switches, in rows of the array
 END = 0.15           # a wire runs this far past the via at its end, for the endcap rules
 TAIL_APART = 8       # rows between a replica sink and its tail line, which keeps the two tails apart
@@ -286,9 +287,10 @@ def draw_mirror(canvas, stacks, x, y_bottom):
     starts += [second + FINGER_PITCH * index for index in range(len(half))]
 
     ys = [y_bottom + 1.2 + LEVEL_PITCH * (levels - 1 - level) for level in range(levels)]
-    # the diode stack's track runs between the two outputs, whose coupling would bypass the degeneration
+    # the diode stack's track runs between the two outputs, whose coupling would bypass the degeneration;
+    # a wide pitch keeps the coupling that each output adds to its tail small
     order = [stacks[1][0], stacks[0][0], stacks[2][0]]
-    top_tracks = {key: ys[0] + 1.0 + 0.5 * order.index(key) for key, _ in stacks}
+    top_tracks = {key: ys[0] + 1.0 + TOP_PITCH * order.index(key) for key, _ in stacks}
     vss_track = ys[-1] - 0.55
     for level, y in enumerate(ys):
         below = {key: y - 0.55 - 0.5 * index for index, (key, _) in enumerate(stacks)}
@@ -553,8 +555,6 @@ def draw(devices, ports):
         track_y, _, track_end = mirror["tracks"][net]
         canvas.hwire("m2", x - END, mirror["left"] + 1.5, track_y)
         land(canvas, x, track_y, "m2", y, "m1")
-    shield_y = mirror["tracks"][copy_net][0]
-    canvas.hwire("m2", joins[0][0] - 1.0, mirror["copy"], shield_y)
 
     canvas.write_pins(ports)
     return canvas
