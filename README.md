@@ -10,7 +10,7 @@ leakage. The pair sits on two tails, each sunk by half of the DAC, with a
 degeneration device between them that keeps the feedback damped at every code.
 A cascoded bias mirror with a 5-bit trim divides a 1 uA reference down to the
 DAC's 1 nA unit, and a PMOS source follower drives the next stage. The channel
-draws under 10 uW. The core of amplifier and feedback, csa_core, is drawn.
+draws under 10 uW. The core of amplifier and feedback, csa_core, and the DAC, dac8, are drawn.
 
 ```
                          vref_k
@@ -59,6 +59,21 @@ with code 20, 30 fF and 1 nA of leakage unless a row says otherwise.
 The drawn core passes `signoff run signoff/csa_core.toml` (DRC, LVS, extraction,
 and its own bench: 1000 electrons return in at most 1000 ns). It covers
 954 um2, with 60 fF of extracted wiring capacitance.
+
+The drawn DAC passes `signoff run signoff/dac8.toml` (DRC, LVS, extraction, its
+planted layout fault, and its own bench: the current of both tails at code 20
+less that at code 0, with a reference unit fed 1 nA). It reads 21.1, 20.8 and
+21.2 nA at tt, ss_cold and ff_hot, covers 14,278 um2 and carries 2.78 pF of
+extracted wiring capacitance, most of it on vbn_dac, copy and the unit drains.
+The 255 units, the degeneration and replica sinks share one array with every bit
+in common centroid and a ring of dummies. Magic lists 2,529 devices, which
+layout/merge.py folds into 142 instances, and the sign-off simulates that merged
+netlist. Each tail carries about 10 fF of drawn wiring, and each output stack
+another 14 to 15 fF behind its steering switch, against the 1.5 fF that
+channel_wires estimates, so the channel still simulates dac8's schematic. A pulse
+run at ss_cold with the extracted DAC took 24.8 s against 26.3 s with the
+schematic on the same machine, and rang more (3.2 mV of undershoot and a return
+of 376 ns, against 0.41 mV and 122 ns).
 
 At code 255 the pulse bench reads the rest point of the tails. They sit at 104,
 56 and 164 mV at tt, ss_cold and ff_hot, and the DAC outputs sink 250, 215 and
@@ -115,8 +130,9 @@ Run the tests:
 make test
 ```
 
-`make layout` draws csa_core into build/gds/csa_core.gds, and `make layout-plot`
-also renders doc/plots/csa_core_layout.png. `make signoff` runs the whole
+`make layout` draws csa_core and dac8 into build/gds/ and writes dac8's merged
+extraction to build/extracted/dac8.merged.spice, and `make layout-plot`
+also renders doc/plots/csa_core_layout.png and doc/plots/dac8_layout.png. `make signoff` runs the whole
 sign-off of the channel, `make timing` runs each bench once at ss_cold and prints
 its wall time, and `make crossings` runs the short benches at the crossings of
 the ranges outside CI. `make records` runs the long records on the model with
@@ -139,7 +155,7 @@ python3 -m trim.trim readings.txt
 | benches/ | ngspice decks, the sensor model in lib/, the measurement scripts, hand benches of single blocks in blocks/, the records' configuration in records/ |
 | trim/ | the trim procedure and the trim bench |
 | model/ | the channel model, its bench, the long records and their plots |
-| layout/ | the drawing script of csa_core and its picture |
+| layout/ | the drawing scripts of csa_core and dac8, their shared helpers, the merge of Magic's netlist and the pictures |
 | signoff/ | livenc.toml, csa_core.toml, the copied limits and the pending list |
 | tests/ | pytest tests, their inputs in cases/ and the planted faults in faults/ |
 | doc/ | datasheet, design review, design notes and plots |
