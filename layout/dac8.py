@@ -7,7 +7,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import klayout.db as db  # noqa: E402
 
 from drawing import (  # noqa: E402
-    PAD, UNIT_GAP, WIRE, active_box, bridge, build_row, centroid, contacts, gate_middle, gate_pad, interleave, land,
+    UNIT_GAP, WIRE, Canvas, active_box, bridge, build_row, centroid, contacts, gate_middle, gate_pad, interleave, land,
     make_mos, mos_cell, ntap, ptap, ptap_column, row_centre, row_gates, row_tracks, run_column, shapes, stub,
     tie_dummy, main,
 )
@@ -144,7 +144,6 @@ def draw_array(canvas, groups, grid, bias, vss):
         raise SystemExit("the unit gates are too short for the buses over them")
 
     # heights
-    pitch = width + 0.3
     dummy_low = 0.0
     ys = [dummy_low + width + EDGE_GAP]
     for row in range(1, rows):
@@ -161,11 +160,8 @@ def draw_array(canvas, groups, grid, bias, vss):
     tie_xs = [xs[0] - COLUMN_GAP / 2] + [x + length + COLUMN_GAP / 2 for x in xs]
 
     def unit(x, y):
-        cursor, parts = x, []
         for level in range(levels):
-            parts.append(make_mos(canvas, template, cursor, y, drain_first=True))
-            cursor += step
-        return parts
+            make_mos(canvas, template, x + step * level, y, drain_first=True)
 
     def poly(x, level, y0, y1):
         x0, x1 = gate_spans[level]
@@ -238,7 +234,7 @@ def draw_array(canvas, groups, grid, bias, vss):
     canvas.vwire("m4", left, bias_low - WIRE / 2, bias_high + WIRE / 2)
     canvas.pin(bias, "m4", db.DBox(left - WIRE / 2, bias_low, left + WIRE / 2, bias_low + 0.4))
     canvas.pin(vss, "m1", db.DBox(tie_xs[0] - 0.15, vss_low - 0.15, tie_xs[0] + 0.15, vss_low + 0.15))
-    return vias, boundaries, xs[-1] + length + COLUMN_GAP, (vss_low, vss_high)
+    return vias, boundaries, xs[-1] + length + COLUMN_GAP, vss_low
 
 
 def buses(canvas, groups, vias, lines, right_of):
@@ -329,7 +325,7 @@ def draw_mirror(canvas, stacks, x, y_bottom):
         canvas.via(tie, vss_track, "m1", "m2", lower_pad=0.30, upper_pad=WIRE)
     canvas.hwire("m2", tie_left - END, tie_right + END, vss_track)
     return {
-        "tracks": {key: (y, starts[0] - 0.2, starts[-1] + 0.81) for key, y in top_tracks.items()},
+        "tracks": dict(top_tracks),
         "copy": copy_left, "left": tie_left, "right": tie_right, "vss_y": vss_track - 1.0,
     }
 
@@ -337,7 +333,6 @@ def draw_mirror(canvas, stacks, x, y_bottom):
 # the cell
 
 def draw(devices, ports):
-    from drawing import Canvas
     canvas = Canvas(TOP)
     (dac0, dac1, dac2, dac3, dac4, dac5, dac6, dac7, dac_test, vbn_dac, tail_a, tail_b, deg_bias, idac_mon,
      vdd, vss) = ports
@@ -379,7 +374,7 @@ def draw(devices, ports):
         raise SystemExit(", ".join(unplaced) + " has no place in the floor plan")
 
     # the array, its nets on Metal4 lines between the rows
-    vias, boundaries, right, (vss_low, vss_high) = draw_array(canvas, groups, grid, vbn_dac, vss)
+    vias, boundaries, right, vss_low = draw_array(canvas, groups, grid, vbn_dac, vss)
     lines, free = {}, list(range(len(boundaries)))
     drains = {}
     for bit in range(len(bits)):
@@ -552,7 +547,7 @@ def draw(devices, ports):
     canvas.pin(tail_a, "m4", db.DBox(switch_x, ends[tail_a] - WIRE / 2, switch_x + 0.4, ends[tail_a] + WIRE / 2))
     canvas.pin(tail_b, "m4", db.DBox(switch_x, ends[tail_b] - WIRE / 2, switch_x + 0.4, ends[tail_b] + WIRE / 2))
     for (net, _), (x, y) in zip(stacks[1:], (joins[0], joins[2])):
-        track_y, _, track_end = mirror["tracks"][net]
+        track_y = mirror["tracks"][net]
         canvas.hwire("m2", x - END, mirror["left"] + 1.5, track_y)
         land(canvas, x, track_y, "m2", y, "m1")
 

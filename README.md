@@ -131,9 +131,9 @@ make test
 ```
 
 `make layout` draws csa_core and dac8 into build/gds/ and writes dac8's merged
-extraction to build/extracted/dac8.merged.spice, and `make layout-plot`
-also renders doc/plots/csa_core_layout.png and doc/plots/dac8_layout.png. `make signoff` runs the whole
-sign-off of the channel, `make timing` runs each bench once at ss_cold and prints
+extraction to build/extracted/dac8.merged.spice, and `make layout-plot` also
+renders doc/plots/csa_core_layout.png and doc/plots/dac8_layout.png.
+`make signoff` runs the whole sign-off of the channel, `make timing` runs each bench once at ss_cold and prints
 its wall time, and `make crossings` runs the short benches at the crossings of
 the ranges outside CI. `make records` runs the long records on the model with
 their transistor points and redraws the datasheet's curves into doc/plots/
