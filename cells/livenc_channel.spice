@@ -15,14 +15,14 @@ xwires in amp_out tail_a tail_b deg_bias vbp vcp vcn vbp_sf vbn_dac out vss chan
 * the runs between the leaves; the wire inside each drawn leaf is extracted
 cw_in in vss 2f
 cw_amp_out amp_out vss 2f
-cw_tail_a tail_a vss 1.5f
-cw_tail_b tail_b vss 1.5f
-cw_deg_bias deg_bias vss 1f
+cw_tail_a tail_a vss 1f
+cw_tail_b tail_b vss 1f
+cw_deg_bias deg_bias vss 0.5f
 cw_vbp vbp vss 2f
 cw_vcp vcp vss 2f
 cw_vcn vcn vss 2f
 cw_vbp_sf vbp_sf vss 2f
-cw_vbn_dac vbn_dac vss 5f
+cw_vbn_dac vbn_dac vss 2f
 cw_out out vss 1.5f
 
 .ends channel_wires
