@@ -47,7 +47,7 @@ crossings: setup layout
 # the long records of the model against the transistors, outside CI, two runs at a time
 RECORDS := build/records
 
-.PHONY: records plots
+.PHONY: records trim-record plots
 records: setup layout
 	signoff sim $(CONFIG) model --corner tt,ss_cold,ff_hot --samples 0 -j 2 --out $(RECORDS)/sim.model
 	signoff sim $(CONFIG) noise --corner tt --samples 0 --at cdet=0,30f,100f -j 2 --out $(RECORDS)/sim.noise
@@ -58,6 +58,12 @@ records: setup layout
 		--out $(RECORDS)/sim.tail_code
 	$(PYTHON) -m model.records $(RECORDS)
 	$(PYTHON) -m model.plots $(RECORDS)/curves.json doc/plots
+
+# the trim bench over 100 mismatch samples at the three corners, outside CI
+trim-record: setup layout
+	signoff sim benches/records/livenc_trim.toml trim --corner tt,ss_cold,ff_hot --samples 100 -j 3 \
+		--out $(RECORDS)/sim.trim
+	$(PYTHON) -m trim.record $(RECORDS)/sim.trim/spec/values.csv $(RECORDS)/trim_record.txt doc/records/trim_record.txt
 
 # the plots again from the curves of the last records
 plots: setup

@@ -102,16 +102,21 @@ XCNBB cnb_1 vcn vss vss sg13_lv_nmos w=0.15u l=7u
 
 * second stage, 25 to 1
 XP2D pb pb vdd vdd sg13_lv_pmos w=1u l=10u m=25 ; 4 nA a unit
-XP2O y pb vdd vdd sg13_lv_pmos w=1u l=10u m=1
+XP2O po pb vdd vdd sg13_lv_pmos w=1u l=10u m=1
+XP2OC po vbp y vdd sg13_lv_pmos w=1u l=4u ; cascode from vbp, holds po within 0.14 V of pb while y moves by 0.44 V
 
 * dac unit reference
 * a plain diode would sit at 2 UT at ff_hot and leave the dac units 15 % above it, so a
-* follower drives the gates and a cascode from vcn holds the reference drain near the
-* 0.2 V at which the tail and idac_mon work
+* follower drives the gates and a cascode from vcn holds the reference drain
+* the units' drains sit at the dac's PMOS diode, 0.53 to 0.76 V over the corners, out of the
+* follower's reach at ff_hot, so the cascode is built of minimum devices, whose threshold
+* moves x with the units' drains from 0.14 V at ss_cold to 0.23 V at ff_hot
 XREFA x vbn_dac ref_1 vss sg13_lv_nmos w=0.3u l=10u m=4
 XREFB ref_1 vbn_dac ref_2 vss sg13_lv_nmos w=0.3u l=10u m=4
 XREFC ref_2 vbn_dac vss vss sg13_lv_nmos w=0.3u l=10u m=4
-XRC y vcn x vss sg13_lv_nmos w=0.15u l=0.3u ; cascode at 1/75 of M2's density, holds x near 0.25 V
+XRC y vcn rc_1 vss sg13_lv_nmos w=0.15u l=0.13u ; cascode, three minimum devices in series
+XRCB rc_1 vcn rc_2 vss sg13_lv_nmos w=0.15u l=0.13u
+XRCC rc_2 vcn x vss sg13_lv_nmos w=0.15u l=0.13u
 XFOLA vdd y fol_1 vss sg13_lv_nmos w=0.15u l=0.13u ; follower, four minimum devices in series, about 16 nA
 XFOLB fol_1 y fol_2 vss sg13_lv_nmos w=0.15u l=0.13u
 XFOLC fol_2 y fol_3 vss sg13_lv_nmos w=0.15u l=0.13u

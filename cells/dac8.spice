@@ -33,8 +33,8 @@ XS7 sum dac7 unit7 vss dac8_stack width=0.15u length=0.13u units=1
 * output mirrors
 * the units sink from a PMOS diode, so their drains never load the tails; the NMOS outputs are
 * the only DAC devices on the tails
-XPD sum sum vdd vdd sg13_lv_pmos w=3u l=6u
-XPO copy sum vdd vdd sg13_lv_pmos w=3u l=6u
+XPD sum sum vdd vdd sg13_lv_pmos w=3u l=24u ; long for the rout, since copy sits up to 0.42 V below sum at ff_hot
+XPO copy sum vdd vdd sg13_lv_pmos w=3u l=24u
 
 * a long NMOS would rest at a Vgs of only 30 to 60 mV and a plain diode of it would sit in its
 * linear region, so the NMOS mirror is built of short devices, 24 in series for the rout and

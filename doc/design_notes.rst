@@ -262,3 +262,60 @@ or longer top section adds tail capacitance that the lead capacitors were
 not sized for, so the undershoot grew to 1.5 to 2.4 mV. At 70 C the 0.15 V
 end of the window is only about 5 UT, where a stack of the kit's devices
 alone loses 1.5 to 3.7 % of its current, so the mirror was left as it is.
+
+Held trim code drifts over the corners
+--------------------------------------
+
+Over 100 samples (``signoff sim signoff/livenc.toml trim --corner
+ss_cold,ff_hot --samples 100``) the held code's full scale sat about 2 % low
+at ss_cold and 3 % high at ff_hot, and 2 of 200 results exceeded 5 %, the worst
+5.45 % at ff_hot. Without mismatch the trim bench gave the same drift, -1.93 %
+and +2.82 % against tt at trim 14. Hand runs of bias_trim and dac8 with a
+zero-volt source in the output branch of every stage, trim 14, code 255 and
+idac_mon held at 0.2 V, split it as follows.
+
+============================================  ===========  ==========
+stage                                         ss_cold      ff_hot
+============================================  ===========  ==========
+reference, 100 MOhm of the bench's source     -0.23 %      +0.26 %
+fixed units against the diode stack           -0.25 %      +0.53 %
+trim units against the fixed units            +0.06 %      +0.14 %
+second stage, 25 to 1                         -0.37 %      +0.33 %
+dac units against their reference             -0.50 %      +0.76 %
+dac PMOS mirror                               -0.46 %      +0.39 %
+dac NMOS output mirror                        -0.20 %      +0.38 %
+============================================  ===========  ==========
+
+Every stage drifts with a drain that works at another voltage than its
+reference. With the fixed units' drain forced to the diode stack's drain the
+first stage held its ratio within 0.01 % at every corner, so that stage's share
+is the DIBL of its 0.13 um cascode. The 255 units sit at the PMOS diode's gate,
+0.65 to 0.90 V, while the cascode from vcn held the reference drain near 0.3 V
+at every corner, and at 8 % per volt of the units' drain the difference moved
+the ratio by -0.5 and +0.8 %. The follower's gate, 0.31 V at ff_hot, caps the
+reference drain, so it cannot follow the units up to vdd less a Vsg. The
+cascode is now three minimum devices in series, whose threshold falls with the
+corner as the diode's Vsg does, and the reference drain moves from 0.14 V at
+ss_cold to 0.23 V at ff_hot. The PMOS mirror of dac8 is now 3u/24u, which
+lowers its share to -0.16 and +0.14 % and brings sum down to 0.53 to 0.76 V,
+nearer the reference drain. The output of the second stage has a cascode from
+vbp, which holds its drain within 0.14 V of the diode's while y moves by
+0.44 V. The drift without mismatch is now -1.08 % and +1.57 %. The stages left
+are the bench's source, the first stage, where ss_cold leaves no room under pb
+for a lower cascode drain, and the NMOS output mirror.
+
+With these changes the worst of 100 samples was 2.47 % at tt, 4.09 % at
+ss_cold and 4.23 % at ff_hot, with sigmas of 0.43, 1.02 and 0.94 % (trim bench,
+``--samples 100``, schematic), against the 4 % aimed for. In the worst ss_cold
+sample the first stage, the unit reference and the NMOS output mirror each
+moved by about a third of their own mismatch error at tt, so the remaining
+excess is mismatch that the trim at 27 C cannot follow. Three ss_cold samples
+lost the operating point and settled too slowly in the 100 us record, as in
+the note on the DAC operating point above, so the record run gave no table.
+
+Four parallel stacks for the diode and the fixed units, against the shared
+length draw, and sixteen reference units fed 16 nA brought the sigma at
+ss_cold to 0.88 %, but ss_cold sample 13 then stopped with a failed transient
+operating point, which would fail the dac_lsb row. Without the second stage's
+cascode the same circuit did not settle at ss_cold even without mismatch. Both
+were taken out again.

@@ -122,6 +122,10 @@ its wall time, and `make crossings` runs the short benches at the crossings of
 the ranges outside CI. `make records` runs the long records on the model with
 their transistor points and redraws the datasheet's curves into doc/plots/
 (about 8 minutes), and `make plots` redraws them from the last records.
+`make trim-record` runs the trim bench over 100 mismatch samples at tt, ss_cold
+and ff_hot outside CI (about 32 minutes on three threads) and writes the worst
+and sigma of the LSB error after trim and the mean and sigma of the full scale
+at each corner to build/records/trim_record.txt and doc/records/trim_record.txt.
 
 Turn full-scale readings of idac_mon (code 255, trim 16) into trim codes, for
 one reading or a file of one reading a line:
