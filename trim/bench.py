@@ -114,6 +114,10 @@ def deck(header_path, netlist_path, cases, trim):
         "Xdac dac0 dac1 dac2 dac3 dac4 dac5 dac6 dac7 dac_test vbn_dac tail_a tail_b deg_bias idac_mon",
         "+ vdd 0 dac8",
         ".save i(vhold)",
+        # a guess for the operating point: where it fails, ngspice's transient fallback leaves the
+        # dac reference's filter node near 0 V, and the 4 nA branch needs far longer than the record
+        # to charge it
+        ".nodeset v(vbn_dac)=0.3",
         ".control",
         "set num_threads=1",
         *runs,
