@@ -309,3 +309,48 @@ def test_deck_follows_the_port_lists(instance, cell):
     ports = subcircuit_ports(cells / f"{cell}.spice", cell)
     assert name == cell
     assert nodes == [port if port != "vss" else "0" for port in ports]
+
+
+def test_unsettled_case_runs_again_on_a_longer_record(tmp_path, monkeypatch):
+    decks = []
+
+    def fake_run(text, name, workdir):
+        decks.append(name)
+        if name.endswith("_long"):
+            assert f"tran {bench.STEP_S} {bench.LONG_STOP_S}" in text
+            time = np.linspace(0, bench.LONG_STOP_S, 201)
+            np.savetxt(workdir / "slow.txt", np.column_stack([time, np.full_like(time, -1.05e-9)]))
+        else:
+            write_trace(workdir / "fast.txt", 255.0)
+            write_trace(workdir / "slow.txt", 0.5, drift_na=0.5)
+
+    monkeypatch.setattr(bench, "run_ngspice", fake_run)
+    cases = [("fast", 255, 0.2), ("slow", 1, 0.2)]
+    readings = bench.read_cases("header.sp", "cells.sp", cases, 16, "trim_corner", tmp_path)
+    assert decks == ["trim_corner", "trim_corner_long"]
+    assert readings["fast"] == pytest.approx(255.0)
+    assert readings["slow"] == pytest.approx(1.05)
+
+
+def test_settled_cases_run_once(tmp_path, monkeypatch):
+    decks = []
+
+    def fake_run(text, name, workdir):
+        decks.append(name)
+        write_trace(workdir / "fast.txt", 255.0)
+
+    monkeypatch.setattr(bench, "run_ngspice", fake_run)
+    assert bench.read_cases("header.sp", "cells.sp", [("fast", 255, 0.2)], 16, "trim_corner", tmp_path) == {
+        "fast": pytest.approx(255.0)}
+    assert decks == ["trim_corner"]
+
+
+def test_case_still_unsettled_on_the_longer_record_fails(tmp_path, monkeypatch):
+    def fake_run(text, name, workdir):
+        stop = bench.LONG_STOP_S if name.endswith("_long") else bench.STOP_S
+        time = np.linspace(0, stop, 201)
+        np.savetxt(workdir / "slow.txt", np.column_stack([time, -(0.5 + 0.5 * time / stop) * 1e-9]))
+
+    monkeypatch.setattr(bench, "run_ngspice", fake_run)
+    with pytest.raises(bench.Unsettled):
+        bench.read_cases("header.sp", "cells.sp", [("slow", 1, 0.2)], 16, "trim_corner", tmp_path)

@@ -18,6 +18,7 @@ HOLD_V = 0.20
 TAIL_V = 0.18
 DEG_BIAS_V = 0.33
 STOP_S = 100e-6
+LONG_STOP_S = 600e-6
 STEP_S = 0.5e-6
 SETTLE_TOLERANCE = 2e-3
 
@@ -72,7 +73,11 @@ def trim_bits(trim):
     return {f"t{k}": (trim >> k) & 1 for k in range(5)}
 
 
-def deck(header_path, netlist_path, cases, trim):
+class Unsettled(BenchError):
+    pass
+
+
+def deck(header_path, netlist_path, cases, trim, stop=STOP_S):
     sources = []
     for k in range(8):
         sources.append(f"vdac{k} dac{k}_in 0 {{vdd*b{k}}}")
@@ -87,7 +92,7 @@ def deck(header_path, netlist_path, cases, trim):
     for index, (name, code, hold) in enumerate(cases):
         settings = {**code_bits(code), "vhold": hold}
         runs += [f"alterparam {key} = {value}" for key, value in settings.items()]
-        runs += ["reset", f"tran {STEP_S} {STOP_S}", f"wrdata {name}.txt i(vhold)"]
+        runs += ["reset", f"tran {STEP_S} {stop}", f"wrdata {name}.txt i(vhold)"]
 
     body = [
         "* trim bench",
@@ -127,7 +132,7 @@ def deck(header_path, netlist_path, cases, trim):
     return "\n".join(body) + "\n"
 
 
-def read_current_na(path):
+def read_current_na(path, stop=STOP_S):
     # the hold source sees the sink as a negative current; the reading is the mean
     # over the last quarter, and it must agree with the quarter before it
     name = Path(path).name
@@ -138,8 +143,8 @@ def read_current_na(path):
     if len(vectors) != 1:
         raise BenchError(f"{name}: {len(vectors)} vectors, expected the hold current alone")
     current = -vectors[0] * 1e9
-    if time[-1] < 0.99 * STOP_S:
-        raise BenchError(f"{name}: transient did not reach {STOP_S} s")
+    if time[-1] < 0.99 * stop:
+        raise BenchError(f"{name}: transient did not reach {stop} s")
     late = time >= 0.75 * time[-1]
     early = (time >= 0.5 * time[-1]) & ~late
     if late.sum() < 5 or early.sum() < 5:
@@ -149,8 +154,26 @@ def read_current_na(path):
     if late_mean <= 0:
         raise BenchError(f"{name}: no sink current ({late_mean:.4g} nA)")
     if abs(late_mean - early_mean) > SETTLE_TOLERANCE * late_mean:
-        raise BenchError(f"{name}: not settled ({early_mean:.4g} then {late_mean:.4g} nA)")
+        raise Unsettled(f"{name}: not settled ({early_mean:.4g} then {late_mean:.4g} nA)")
     return late_mean
+
+
+def read_cases(header, netlist, cases, trim, name, workdir):
+    """The settled sink current of each case in nA. A case that has not settled is run again on a
+    record six times as long, since a lost operating point leaves the DAC reference's filter node
+    to charge from its 4 nA branch, which takes longer than the normal record."""
+    run_ngspice(deck(header, netlist, cases, trim), name, workdir)
+    readings, slow = {}, []
+    for case in cases:
+        try:
+            readings[case[0]] = read_current_na(workdir / f"{case[0]}.txt")
+        except Unsettled:
+            slow.append(case)
+    if slow:
+        run_ngspice(deck(header, netlist, slow, trim, LONG_STOP_S), f"{name}_long", workdir)
+        for case in slow:
+            readings[case[0]] = read_current_na(workdir / f"{case[0]}.txt", LONG_STOP_S)
+    return readings
 
 
 def main():
@@ -161,15 +184,14 @@ def main():
     typical.write_text(rewrite_header(header.read_text(),
                                       need_res=bool(os.environ.get("SIGNOFF_RES")),
                                       need_cap=bool(os.environ.get("SIGNOFF_CAP"))))
-    run_ngspice(deck(typical, netlist, [("typical_fs", CODES, HOLD_V)], MID_TRIM), "trim_typical", workdir)
-    untrimmed_na = read_current_na(workdir / "typical_fs.txt")
+    untrimmed_na = read_cases(typical, netlist, [("typical_fs", CODES, HOLD_V)], MID_TRIM, "trim_typical",
+                              workdir)["typical_fs"]
     code = code_for(untrimmed_na)
 
     # held code at the corner
     cases = [("corner_fs", CODES, HOLD_V), ("corner_code1", 1, HOLD_V), ("corner_code20", 20, HOLD_V),
              ("corner_low", CODES, 0.15), ("corner_high", CODES, 0.35)]
-    run_ngspice(deck(header, netlist, cases, code), "trim_corner", workdir)
-    readings = {name: read_current_na(workdir / f"{name}.txt") for name, _, _ in cases}
+    readings = read_cases(header, netlist, cases, code, "trim_corner", workdir)
 
     full_scale = readings["corner_fs"]
     results = {
