@@ -26,8 +26,11 @@ FINGER_PITCH = 1.1   # output mirror fingers
 LEVEL_PITCH = 2.2    # output mirror levels, three tracks between each two
 TOP_PITCH = 1.0      # output mirror tracks above its first level
 SWITCH_PITCH = 3     # bit switches, in rows of the array
+TAIL_RISE = 0.9      # from the array's top vss line to the tails' Metal4 run
+STEER_RISE = 1.5     # from the tails' run to the steering row
+OUT_RISE = 1.2       # from the steering row's ties to the first output line
+OUT_APART = 8.5      # between the two output lines, beyond Magic's coupling halo
 END = 0.15           # a wire runs this far past the via at its end, for the endcap rules
-TAIL_APART = 8       # rows between a replica sink and its tail line, which keeps the two tails apart
 
 
 def chain(devices, prefix, top_net):
@@ -98,30 +101,22 @@ def assign(groups, columns):
     singles = [group.name for group in groups if group.count % 2]
     pairs = {group.name: group.count // 2 for group in groups if group.count >= 2}
     centre_group = singles.pop(0)
-    # the remaining single units go in mirrored couples, the replica sinks of the two tails together
-    couples = [(first, second) for first, second in zip(singles[::2], singles[1::2])]
-    if len(singles) % 2:
-        raise SystemExit("the single units cannot be paired about the centre")
-    counts = dict(pairs)
-    counts.update({couple: 1 for couple in couples})
     grid = [[None] * columns for _ in range(rows)]
     half = [(row, column) for row in range(rows) for column in range(columns)][: rows * columns // 2]
-    free = half[spares // 2:]
-    for (row, column), key in zip(free, interleave(counts)):
-        first, second = key if isinstance(key, tuple) else (key, key)
-        grid[row][column] = first
-        grid[rows - 1 - row][columns - 1 - column] = second
-    grid[rows // 2][columns // 2] = centre_group
 
-    # the tails' replica sinks go beside the centre unit, which keeps the tail lines short
-    for couple in couples:
-        row, column = next((r, c) for r, c in free if grid[r][c] == couple[0] and grid[rows - 1 - r][columns - 1 - c] == couple[1])
-        near = (rows // 2 - 1, columns // 2)
-        for (one_row, one_column), (other_row, other_column) in (((row, column), near),
-                                                                 ((rows - 1 - row, columns - 1 - column),
-                                                                  (rows - 1 - near[0], columns - 1 - near[1]))):
-            grid[one_row][one_column], grid[other_row][other_column] = (
-                grid[other_row][other_column], grid[one_row][one_column])
+    # the remaining single units take the right end of the last row, next to the steering row above
+    # the array, and the slots mirrored to them in the first row are the spares
+    if len(singles) != spares or spares > columns:
+        raise SystemExit(f"{len(singles)} single units do not fit the {spares} spare slots of the array's edges")
+    for index, name in enumerate(singles):
+        grid[rows - 1][columns - len(singles) + index] = name
+    free = half[spares:]
+    if len(free) != sum(pairs.values()):
+        raise SystemExit("the unit pairs do not fill the array")
+    for (row, column), key in zip(free, interleave(pairs)):
+        grid[row][column] = key
+        grid[rows - 1 - row][columns - 1 - column] = key
+    grid[rows // 2][columns // 2] = centre_group
     return grid
 
 
@@ -195,6 +190,8 @@ def draw_array(canvas, groups, grid, bias, vss):
 
     # units, each level tapped onto the bus of its group's net
     index_of = {group.name: index for index, group in enumerate(groups)}
+    # a single unit's inner nodes are its own, so only its drain is tapped
+    taps = {group.name: levels if group.count > 1 else 1 for group in groups}
     vias = {}
     for column in range(columns):
         x = xs[column + 1]
@@ -205,12 +202,14 @@ def draw_array(canvas, groups, grid, bias, vss):
             if name is None:
                 canvas.hwire("m1", x + terminals[0] - 0.08, x + terminals[-1], centre, 0.20)
                 continue
-            for level in range(levels):
+            for level in range(taps[name]):
                 bus = x + gate_spans[level][0] + BUS_START + BUS_PITCH * index_of[name]
                 canvas.via(x + terminals[level], centre, "m1", "m2", upper_pad=WIRE)
                 canvas.hwire("m2", x + terminals[level] - END, bus + END, centre)
                 canvas.via(bus, centre, "m2", "m3", lower_pad=WIRE, upper_pad=WIRE)
                 vias.setdefault((name, level), {}).setdefault(bus, []).append(centre)
+            for level in range(taps[name], levels):
+                canvas.square("m1", x + terminals[level], centre, 0.30)
 
         # gates: one poly sheet a level, cut off a spare unit in the first or last row
         first, last = grid[0][column] is not None, grid[-1][column] is not None
@@ -234,7 +233,7 @@ def draw_array(canvas, groups, grid, bias, vss):
     canvas.vwire("m4", left, bias_low - WIRE / 2, bias_high + WIRE / 2)
     canvas.pin(bias, "m4", db.DBox(left - WIRE / 2, bias_low, left + WIRE / 2, bias_low + 0.4))
     canvas.pin(vss, "m1", db.DBox(tie_xs[0] - 0.15, vss_low - 0.15, tie_xs[0] + 0.15, vss_low + 0.15))
-    return vias, boundaries, xs[-1] + length + COLUMN_GAP, vss_low
+    return vias, boundaries, xs[-1] + length + COLUMN_GAP, vss_low, vss_high
 
 
 def buses(canvas, groups, vias, lines, right_of):
@@ -243,6 +242,8 @@ def buses(canvas, groups, vias, lines, right_of):
     ends = {}
     for group in groups:
         for level, net in enumerate(group.nets):
+            if (group.name, level) not in lines:
+                continue
             y = lines[group.name, level]
             for bus, heights in vias[group.name, level].items():
                 canvas.vwire("m3", bus, min(*heights, y) - END, max(*heights, y) + END)
@@ -283,10 +284,11 @@ def draw_mirror(canvas, stacks, x, y_bottom):
     starts += [second + FINGER_PITCH * index for index in range(len(half))]
 
     ys = [y_bottom + 1.2 + LEVEL_PITCH * (levels - 1 - level) for level in range(levels)]
-    # the diode stack's track runs between the two outputs, whose coupling would bypass the degeneration;
-    # a wide pitch keeps the coupling that each output adds to its tail small
-    order = [stacks[1][0], stacks[0][0], stacks[2][0]]
-    top_tracks = {key: ys[0] + 1.0 + TOP_PITCH * order.index(key) for key, _ in stacks}
+    # the diode's top drains land on their own gate bar, so the outputs' tracks run above it alone;
+    # the outputs sit on different metals, since their coupling would bypass the degeneration
+    top_net = stacks[0][0]
+    top_tracks = {stacks[1][0]: ys[0] + 1.0, stacks[2][0]: ys[0] + 1.0 + TOP_PITCH}
+    top_metals = {stacks[1][0]: "m2", stacks[2][0]: "m4"}
     vss_track = ys[-1] - 0.55
     for level, y in enumerate(ys):
         below = {key: y - 0.55 - 0.5 * index for index, (key, _) in enumerate(stacks)}
@@ -298,10 +300,19 @@ def draw_mirror(canvas, stacks, x, y_bottom):
                 key = pattern[index]
                 finger = make_mos(canvas, one(by_key[key][level]), starts[index], y)
                 stub(canvas, finger.columns[0], vss_track if level == levels - 1 else below[key])
-                stub(canvas, finger.columns[1], above[key])
+                drain = finger.columns[1]
+                if level == 0 and key == top_net:
+                    stub(canvas, drain, y + 0.69, via=False)
+                    canvas.square("cont", drain.x, y + 0.54, 0.16)
+                elif level == 0 and top_metals[key] != "m2":
+                    canvas.rect("m1", drain.x - WIRE / 2, drain.y0, drain.x + WIRE / 2, above[key] + 0.15)
+                    canvas.via(drain.x, above[key], "m1", top_metals[key], lower_pad=WIRE, upper_pad=WIRE)
+                else:
+                    stub(canvas, drain, above[key])
                 gates.append(finger.gates[0])
+                last_drain = drain.x
             x0 = min(pad_x - 0.15, gates[0][0])
-            x1 = max(pad_x + 0.15, gates[-1][1])
+            x1 = max(pad_x + 0.15, gates[-1][1], last_drain + 0.16)
             canvas.rect("poly", x0, y + 0.38, x1, y + 0.70)
             canvas.square("cont", pad_x, y + 0.54, 0.16)
             canvas.square("m1", pad_x, y + 0.54, 0.30)
@@ -309,23 +320,20 @@ def draw_mirror(canvas, stacks, x, y_bottom):
             if level < levels - 1:
                 canvas.hwire("m2", starts[0], starts[-1] + 0.81, below[key])
 
-    # gate lines at both ends, joined by the top track of the diode stack
+    # gate lines at both ends, joined below the lowest level, away from the outputs
     low = ys[-1] + 0.54 - 0.15
-    top_net = stacks[0][0]
     for key, y in top_tracks.items():
-        if key == top_net:
-            canvas.hwire("m2", copy_left - END, copy_right + END, y)
-        else:
-            canvas.hwire("m2", starts[0] - 0.2, starts[-1] + 0.81, y)
+        canvas.hwire(top_metals[key], starts[0] - 0.2, starts[-1] + 0.81, y)
     for pad_x in (copy_left, copy_right):
-        canvas.vwire("m1", pad_x, low, top_tracks[top_net] + 0.15, 0.30)
-        canvas.via(pad_x, top_tracks[top_net], "m1", "m2", upper_pad=WIRE)
+        canvas.vwire("m1", pad_x, low, ys[0] + 0.54 + 0.15, 0.30)
+        canvas.via(pad_x, low + 0.15, "m1", "m3", upper_pad=WIRE)
+    canvas.hwire("m3", copy_left - END, copy_right + END, low + 0.15)
     for tie in (tie_left, tie_middle, tie_right):
         ptap_column(canvas, tie, vss_track - 1.0, top_tracks[stacks[-1][0]])
         canvas.via(tie, vss_track, "m1", "m2", lower_pad=0.30, upper_pad=WIRE)
     canvas.hwire("m2", tie_left - END, tie_right + END, vss_track)
     return {
-        "tracks": dict(top_tracks),
+        "tracks": dict(top_tracks), "metals": top_metals,
         "copy": copy_left, "left": tie_left, "right": tie_right, "vss_y": vss_track - 1.0,
     }
 
@@ -374,29 +382,28 @@ def draw(devices, ports):
         raise SystemExit(", ".join(unplaced) + " has no place in the floor plan")
 
     # the array, its nets on Metal4 lines between the rows
-    vias, boundaries, right, vss_low = draw_array(canvas, groups, grid, vbn_dac, vss)
+    vias, boundaries, right, vss_low, vss_high = draw_array(canvas, groups, grid, vbn_dac, vss)
     lines, free = {}, list(range(len(boundaries)))
     drains = {}
     for bit in range(len(bits)):
         group = by_drain[switch_stacks[bit][-1].source]
         drains[group.name] = 1 + SWITCH_PITCH * bit
-    # a single unit's drain line runs beside its row, the rest from the top down
-    late = [group for group in groups if group.name not in drains]
+    # the replica sinks in the last row reach the steering row above the array directly
+    late = [group for group in groups if group.name not in drains and group.count > 1]
+    edge = [group for group in groups if group.name not in drains and group.count == 1]
     for offset, group in enumerate(late):
-        rows_of = [row for row, names in enumerate(grid) if group.name in names]
-        if len(rows_of) == 1:
-            row = rows_of[0]
-            drains[group.name] = row - 1 - TAIL_APART if row < len(grid) // 2 else row - 2 + TAIL_APART
-        else:
-            drains[group.name] = len(boundaries) - 2 - 4 * offset
+        drains[group.name] = len(boundaries) - 2 - 4 * offset
     if len(set(drains.values())) != len(drains):
         raise SystemExit("two drain lines of the array fall on one row boundary")
+    for name, boundary in drains.items():
+        lines[name, 0] = boundaries[boundary]
+        free.remove(boundary)
     for group in groups:
-        lines[group.name, 0] = boundaries[drains[group.name]]
-        free.remove(drains[group.name])
-    for group in groups:
-        for level in range(1, len(group.levels)):
-            lines[group.name, level] = boundaries[free.pop(0)]
+        if group.count > 1:
+            for level in range(1, len(group.levels)):
+                lines[group.name, level] = boundaries[free.pop(0)]
+    if {group.nets[0] for group in edge} != {tail_a, tail_b}:
+        raise SystemExit("the single units of the array must be the tails' replica sinks")
     switch_x = right + 1.2
     column_x = switch_x + 4.0
     ends = buses(canvas, groups, vias, lines, switch_x + 0.15)
@@ -481,12 +488,17 @@ def draw(devices, ports):
     canvas.via(mirror["copy"], tracks[copy_net], "m1", "m2", upper_pad=WIRE)
     canvas.hwire("m1", right - COLUMN_GAP / 2, mirror["left"], vss_low, 0.30)
 
-    # test steering and its inverter in one row above the pmos mirrors
-    steer_y = tracks[deg_bias] + 2.5
+    # test steering and its inverter in one row above the array, between the replica sinks' drains
+    replica_a, replica_b = (next(group for group in edge if group.nets[0] == net) for net in (tail_a, tail_b))
+    (bus_a, (drain_a,)), = vias[replica_a.name, 0].items()
+    (bus_b, (drain_b,)), = vias[replica_b.name, 0].items()
+    tail_y = vss_high + TAIL_RISE
+    steer_y = tail_y + STEER_RISE
+    steer_x = (bus_a + bus_b) / 2 - 2.0
     out_a, out_b = stacks[1][0], stacks[2][0]
     chain_devices = [steer[test_b, tail_a, out_a], steer[dac_test, idac_mon, out_a],
                      steer[dac_test, idac_mon, out_b], steer[test_b, tail_b, out_b]]
-    cursor, steering_parts = column_x, []
+    cursor, steering_parts = steer_x, []
     for index, device in enumerate(chain_devices):
         part = make_mos(canvas, one(device), cursor, steer_y, drain_first=index in (0, 2))
         steering_parts.append(part)
@@ -522,34 +534,44 @@ def draw(devices, ports):
     canvas.pin(idac_mon, "m2", db.DBox(joins[1][0] - WIRE / 2, joins[1][1] - WIRE / 2,
                                        joins[1][0] + WIRE / 2, joins[1][1] + WIRE / 2))
 
-    # ties of the steering row: substrate above it, well tie for the inverter's pmos
+    # ties of the steering row: substrate above it, down to the array's vss line, well tie for the inverter's pmos
     tie_y = steer_y + 1.3
-    ptap(canvas, column_x - 0.3, inverter_nmos.right + 0.1, tie_y)
+    tie_left = steer_x - 1.2
+    ptap(canvas, tie_left, inverter_nmos.right + 0.1, tie_y)
     run_column(canvas, inverter_nmos.columns[0], tie_y)
-    array_tie = right - COLUMN_GAP / 2
-    canvas.via(column_x, tie_y, "m1", "m2", upper_pad=WIRE)
-    canvas.hwire("m2", array_tie - END, column_x + END, tie_y)
-    canvas.via(array_tie, tie_y, "m1", "m2", lower_pad=0.30, upper_pad=WIRE)
+    canvas.vwire("m1", tie_left + 0.15, vss_high, tie_y, 0.30)
     ntap(canvas, inverter_pmos.left - 0.05, inverter_pmos.right + 0.05, tie_y)
     run_column(canvas, inverter_pmos.columns[-1], tie_y)
     canvas.rect("nwell", well_left, steer_y - 0.5, inverter_pmos.right + 0.31, tie_y + 0.45)
-    vdd_x = inverter_pmos.columns[-1].x + 0.6
-    canvas.hwire("m1", inverter_pmos.columns[-1].x, vdd_x + 0.15, tie_y, 0.30)
-    land(canvas, vdd_x, tie_y, "m1", ntap_y, "m1")
 
-    # tails and output lines down onto the steering row
-    tail_a_x = steering_parts[0].columns[0].x
-    tail_b_x = steering_parts[3].columns[-1].x
-    canvas.hwire("m4", switch_x, tail_a_x + END, ends[tail_a])
-    canvas.hwire("m4", switch_x, tail_b_x + END, ends[tail_b])
-    land(canvas, tail_a_x, ends[tail_a], "m4", steer_y + 0.15, "m1")
-    land(canvas, tail_b_x, ends[tail_b], "m4", steer_y + 0.15, "m1")
-    canvas.pin(tail_a, "m4", db.DBox(switch_x, ends[tail_a] - WIRE / 2, switch_x + 0.4, ends[tail_a] + WIRE / 2))
-    canvas.pin(tail_b, "m4", db.DBox(switch_x, ends[tail_b] - WIRE / 2, switch_x + 0.4, ends[tail_b] + WIRE / 2))
-    for (net, _), (x, y) in zip(stacks[1:], (joins[0], joins[2])):
-        track_y = mirror["tracks"][net]
-        canvas.hwire("m2", x - END, mirror["left"] + 1.5, track_y)
-        land(canvas, x, track_y, "m2", y, "m1")
+    # tails from the replica sinks up to the steering row
+    for bus, drain, (x, y) in ((bus_a, drain_a, (steering_parts[0].columns[0].x, steer_y + 0.15)),
+                               (bus_b, drain_b, (steering_parts[3].columns[-1].x, steer_y + 0.15))):
+        canvas.vwire("m3", bus, drain - END, tail_y + END)
+        canvas.via(bus, tail_y, "m3", "m4", lower_pad=WIRE, upper_pad=WIRE)
+        canvas.hwire("m4", min(bus, x) - END, max(bus, x) + END, tail_y)
+        land(canvas, x, tail_y, "m4", y, "m1")
+    for net, bus in ((tail_a, bus_a), (tail_b, bus_b)):
+        canvas.pin(net, "m4", db.DBox(bus - WIRE / 2, tail_y - WIRE / 2, bus + WIRE / 2, tail_y + WIRE / 2))
+
+    # output lines east to the mirror's top tracks, far apart; vdd between them
+    out_low = tie_y + OUT_RISE
+    heights = {out_a: out_low, out_b: out_low + OUT_APART}
+    for index, ((net, _), (x, y)) in enumerate(zip(stacks[1:], (joins[0], joins[2]))):
+        line_y, track_y = heights[net], mirror["tracks"][net]
+        drop = mirror["left"] + 1.5 + 0.8 * index
+        land(canvas, x, y, "m1", line_y, "m4")
+        canvas.hwire("m4", x - END, drop + END, line_y)
+        metal = mirror["metals"][net]
+        land(canvas, drop, line_y, "m4", track_y, metal)
+        canvas.hwire(metal, mirror["left"] + 1.0, drop + END, track_y)
+    vdd_y = out_low + OUT_APART / 2
+    vdd_x = inverter_pmos.columns[-1].x + 0.6
+    vdd_drop = rows[-1].right + 0.5
+    canvas.hwire("m1", inverter_pmos.columns[-1].x, vdd_x + 0.15, tie_y, 0.30)
+    land(canvas, vdd_x, tie_y, "m1", vdd_y, "m2")
+    canvas.hwire("m2", vdd_x - END, vdd_drop + END, vdd_y)
+    land(canvas, vdd_drop, vdd_y, "m2", ntap_y, "m1")
 
     canvas.write_pins(ports)
     return canvas
