@@ -104,13 +104,14 @@ def assign(groups, columns):
     grid = [[None] * columns for _ in range(rows)]
     half = [(row, column) for row in range(rows) for column in range(columns)][: rows * columns // 2]
 
-    # the remaining single units take the right end of the last row, next to the steering row above
-    # the array, and the slots mirrored to them in the first row are the spares
-    if len(singles) != spares or spares > columns:
-        raise SystemExit(f"{len(singles)} single units do not fit the {spares} spare slots of the array's edges")
+    # the remaining single units go at the top of the last column, under the steering row, and the
+    # slots mirrored to them at the bottom of the first column are the spares
+    if len(singles) != spares or spares > 2:
+        raise SystemExit(f"{len(singles)} single units do not fit the {spares} spare slots of the array's corners")
     for index, name in enumerate(singles):
-        grid[rows - 1][columns - len(singles) + index] = name
-    free = half[spares:]
+        grid[rows - 1 - index][columns - 1] = name
+    spare_slots = {(index, 0) for index in range(spares)}
+    free = [slot for slot in half if slot not in spare_slots]
     if len(free) != sum(pairs.values()):
         raise SystemExit("the unit pairs do not fill the array")
     for (row, column), key in zip(free, interleave(pairs)):
@@ -142,7 +143,7 @@ def draw_array(canvas, groups, grid, bias, vss):
     dummy_low = 0.0
     ys = [dummy_low + width + EDGE_GAP]
     for row in range(1, rows):
-        gap = SPARE_GAP if row in (1, rows - 1) else 0.3
+        gap = SPARE_GAP if row in (1, 2, rows - 2, rows - 1) else 0.3
         ys.append(ys[-1] + width + gap)
     dummy_high = ys[-1] + width + EDGE_GAP
     vss_low, vss_high = dummy_low - 0.35, dummy_high + width + 0.35
@@ -190,8 +191,12 @@ def draw_array(canvas, groups, grid, bias, vss):
 
     # units, each level tapped onto the bus of its group's net
     index_of = {group.name: index for index, group in enumerate(groups)}
-    # a single unit's inner nodes are its own, so only its drain is tapped
+    # a single unit's inner nodes are its own, so only its drain is tapped; the replica sinks share
+    # the last column's top and take the first and last bus slots there, far apart
     taps = {group.name: levels if group.count > 1 else 1 for group in groups}
+    slot = dict(index_of)
+    replicas = [group.name for group in groups[1:] if group.count == 1]
+    slot.update(zip(replicas, (0, len(groups) - 1)))
     vias = {}
     for column in range(columns):
         x = xs[column + 1]
@@ -203,7 +208,7 @@ def draw_array(canvas, groups, grid, bias, vss):
                 canvas.hwire("m1", x + terminals[0] - 0.08, x + terminals[-1], centre, 0.20)
                 continue
             for level in range(taps[name]):
-                bus = x + gate_spans[level][0] + BUS_START + BUS_PITCH * index_of[name]
+                bus = x + gate_spans[level][0] + BUS_START + BUS_PITCH * slot[name]
                 canvas.via(x + terminals[level], centre, "m1", "m2", upper_pad=WIRE)
                 canvas.hwire("m2", x + terminals[level] - END, bus + END, centre)
                 canvas.via(bus, centre, "m2", "m3", lower_pad=WIRE, upper_pad=WIRE)
@@ -211,12 +216,16 @@ def draw_array(canvas, groups, grid, bias, vss):
             for level in range(taps[name], levels):
                 canvas.square("m1", x + terminals[level], centre, 0.30)
 
-        # gates: one poly sheet a level, cut off a spare unit in the first or last row
-        first, last = grid[0][column] is not None, grid[-1][column] is not None
+        # gates: one poly sheet a level, cut off the spare units at either end of the column
+        used = [row for row in range(rows) if grid[row][column] is not None]
+        low, high = used[0], used[-1]
+        if low > 2 or high < rows - 3:
+            raise SystemExit("a column's spare units reach past the cut gaps of its second row")
+        first, last = low == 0, high == rows - 1
         for level in range(levels):
-            poly(x, level, ys[1] - 0.18, ys[-2] + width + 0.18)
-            poly(x, level, *((ys[0], ys[1]) if first else (dummy_low + width, ys[0] + width)))
-            poly(x, level, *((ys[-2], ys[-1] + width) if last else (ys[-1], dummy_high)))
+            poly(x, level, ys[max(low, 1)] - 0.18, ys[min(high, rows - 2)] + width + 0.18)
+            poly(x, level, *((ys[0], ys[1]) if first else (dummy_low + width, ys[low - 1] + width)))
+            poly(x, level, *((ys[-2], ys[-1] + width) if last else (ys[high + 1], dummy_high)))
             x0, x1 = gate_spans[level]
             start = x + x0 + BUS_START + BUS_PITCH * len(groups) + 0.5
             for y, used in ((bias_low, first), (bias_high, last)):
@@ -494,7 +503,7 @@ def draw(devices, ports):
     (bus_b, (drain_b,)), = vias[replica_b.name, 0].items()
     tail_y = vss_high + TAIL_RISE
     steer_y = tail_y + STEER_RISE
-    steer_x = (bus_a + bus_b) / 2 - 2.0
+    steer_x = bus_a - 0.85
     out_a, out_b = stacks[1][0], stacks[2][0]
     chain_devices = [steer[test_b, tail_a, out_a], steer[dac_test, idac_mon, out_a],
                      steer[dac_test, idac_mon, out_b], steer[test_b, tail_b, out_b]]
@@ -559,7 +568,7 @@ def draw(devices, ports):
     heights = {out_a: out_low, out_b: out_low + OUT_APART}
     for index, ((net, _), (x, y)) in enumerate(zip(stacks[1:], (joins[0], joins[2]))):
         line_y, track_y = heights[net], mirror["tracks"][net]
-        drop = mirror["left"] + 1.5 + 0.8 * index
+        drop = mirror["left"] + 1.5 + 4.0 * index
         land(canvas, x, y, "m1", line_y, "m4")
         canvas.hwire("m4", x - END, drop + END, line_y)
         metal = mirror["metals"][net]
