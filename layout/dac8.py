@@ -467,7 +467,10 @@ def draw(devices, ports):
     canvas.vwire("m2", sum_x, sum_low - END, tracks[sum_net] + END)
     canvas.rect("psd", rows[0].left - 0.3, row_y - 0.18, rows[-1].right + 0.3, top + 0.18)
     ntap(canvas, rows[0].left - 0.8, rows[-1].right + 0.8, ntap_y)
-    canvas.rect("nwell", rows[0].left - 1.1, ntap_y - 0.4, rows[-1].right + 1.1, top + 0.31)
+    # long fingers reach past the 20 um of LU.a from the lower tie, so a second tie runs above the tracks
+    upper_tie_y = tracks[deg_bias] + 0.65
+    ntap(canvas, rows[0].left - 0.8, rows[-1].right + 0.8, upper_tie_y)
+    canvas.rect("nwell", rows[0].left - 1.1, ntap_y - 0.4, rows[-1].right + 1.1, upper_tie_y + 0.6)
     canvas.pin(vdd, "m1", db.DBox(rows[0].left - 0.8, ntap_y - 0.15, rows[0].left - 0.4, ntap_y + 0.15))
     pin_x = degeneration_row[-2].columns[1].x
     canvas.pin(deg_bias, "m2", db.DBox(pin_x - WIRE / 2, tracks[deg_bias] - WIRE / 2,
