@@ -385,3 +385,35 @@ ss_cold to 0.88 %, but ss_cold sample 13 then stopped with a failed transient
 operating point, which would fail the dac_lsb row. Without the second stage's
 cascode the same circuit did not settle at ss_cold even without mismatch. Both
 were taken out again.
+
+Drawn DAC wiring rings the tails
+--------------------------------
+
+With dac8's schematic the channel returned in 122 to 182 ns with 0.4 to
+0.8 mV of undershoot. On the first drawing of dac8 it returned in 376 to
+538 ns with 3.2 to 4.6 mV (``signoff sim signoff/livenc.toml pulse --samples
+0`` at the three corners, extracted). Each tail carried about 10 fF of wiring
+to the replica-sink units at the centre of the unit array, and each output
+node between its mirror stack and its steering switches another 14 to 15 fF,
+against the 13 fF or so of tail capacitance that the lead capacitors of
+csa_core are sized for. Taking exactly those capacitors out of the merged
+netlist gave the schematic's pulse again at tt (0.57 mV, 152 ns).
+
+The replica sinks now sit at the end of the unit column nearest the steering
+switches, which sit just above the array, and the tails carry 0.9 and 1.8 fF.
+The output nodes then run about 93 um to the output mirror's top level and
+carry 15.0 and 16.6 fF, mostly to vss. The channel returns in 339 to 503 ns
+with 2.2 to 3.3 mV of undershoot. A third floor plan, with the steering at the
+mirror's corner and long tails, gave the same pulse at tt (2.95 mV, 410 ns),
+since the sum on each side stays near 17 fF. The output mirror's top level
+must sit beside the replica sinks to bring the sum down, which needs the
+mirror moved or the unit columns turned. Every row is still met, and the
+case stands in signoff/pending as ``review-dac8-tail-wiring``.
+
+Mirror well tie beyond the latch-up distance
+--------------------------------------------
+
+The DAC's PMOS mirror became 3u/24u for its output resistance. Its fingers
+stand upright, so their drain ends lay more than 20 um from the well tie
+below the row, and the kit's rule LU.a failed six times (``signoff run
+signoff/dac8.toml``). A second tie now runs above the row's tracks.

@@ -5,8 +5,10 @@ The channel plan was reviewed before any design work by reading the
 specification and the plan and working failing cases through them by hand.
 A second reading of the plan added case C1. The first channel in transistors
 was then reviewed from its netlists, benches and waveforms (cases L1 to L5),
-and the plan for the drawn core from the changed plan and the circuit (cases
-P1 to P5). The table keeps each case that held, its severity, the change
+the plan for the drawn core from the changed plan and the circuit (cases
+P1 to P5), the drawn core and the model from their runs (cases V1 to V4), and
+the plan for the other leaves, the modes and the macro (cases B1 to B8, of
+which B1, B2 and B6 concern the leaves drawn so far). The table keeps each case that held, its severity, the change
 made and the test or run that covers it.
 
 .. list-table::
@@ -213,3 +215,74 @@ made and the test or run that covers it.
      - model_gain in ``signoff run signoff/livenc.toml`` on the extracted
        core, and the extraction tests in tests/test_model.py, which recover
        known parameters from the admittances that they give.
+   * - V1
+     - serious
+     - Over 100 samples 2 of 200 dac_lsb results exceeded 5 % (5.45 % at
+       ff_hot). After the trim at tt the held code's full scale drifted by
+       about -2 % at ss_cold and +3 % at ff_hot, a systematic drift that the
+       30 samples of the row hid.
+     - Every stage whose drain works at another voltage than its reference
+       was measured. The DAC reference's cascode is three minimum devices, so
+       its drain follows the units' drains over the corners, the second
+       stage's output has a cascode from vbp, and the DAC's PMOS mirror is
+       3u/24u. The drift without mismatch fell to -1.08 % and +1.57 %. The
+       4 % aimed for over 100 samples is not reached and stands in
+       signoff/pending as ``review-trim-weights``.
+     - The dac_lsb row over 30 samples in CI, and ``make trim-record``, whose
+       summary doc/records/trim_record.txt gives the worst and the sigma at
+       each corner over 100 samples.
+   * - V2
+     - minor
+     - stability_high_code gave 43.6 deg at the ss crossing of the passives
+       (res and cap bcs, 1.26 V, 0 C), code 255, 30 fF.
+     - Not mended. The margin there rises with the degeneration, which
+       raises the baseline shift at ff_hot toward its 30 mV limit. The case
+       stands in signoff/pending as ``review-stability-crossing`` with its
+       figure.
+     - ``make crossings``.
+   * - V3
+     - minor
+     - The datasheet gave no gain, peaking, return or margin beyond 30 fF,
+       though its range reached 200 fF.
+     - The datasheet gives those figures at 100 and 200 fF at the three
+       corners and narrows the range in which the specification's gain
+       holds.
+     - ``make cdet-record``.
+   * - V4
+     - minor
+     - The ENC rose from 97.8 e to 115 e (extracted, tt), with MC carrying
+       about half of the output noise.
+     - The breakdown by device is recorded in doc/design_notes.rst. MC's
+       induced gate noise, after MC became 0.6u/12u, is most of the rise.
+       MC's share is to be reduced when csa_core is redrawn.
+     - The enc row, and ``make noise-breakdown``.
+   * - B1
+     - serious
+     - Magic's extraction lists every gate as its own device. dac8 drawn
+       holds 2,529 devices, which would make each channel run several times
+       slower.
+     - dac8 joins every series level of a unit group on shared nets, as its
+       schematic does, and layout/merge.py merges the exactly parallel
+       devices of Magic's netlist into m instances with every capacitor
+       kept. signoff signs dac8 off on that netlist (142 instances), in
+       signoff/dac8.toml and signoff/livenc.toml.
+     - tests/test_merge.py, the pex and lvs checks of signoff/dac8.toml, and
+       the pulse run time at ss_cold from ``make timing``, recorded in the
+       README.
+   * - B2
+     - serious
+     - A circuit fault that patches a drawn leaf's schematic alone leaves the
+       old layout in the fault copy.
+     - The degeneration-bias fault changes cells/dac8.spice and
+       layout/dac8.py alike and rebuilds with ``make layout``. The
+       load-replica fault patches bias_trim, which is not drawn yet.
+     - The [[fault]] entries of signoff/livenc.toml, and the layout fault of
+       signoff/dac8.toml (a unit tapped on its neighbour's drain, caught by
+       lvs).
+   * - B6
+     - minor
+     - dac8 alone sinks one replica-sink unit on each tail besides the code,
+       and a diode reference leaves its units high at ff_hot.
+     - dac8_function reads code 20 less code 0, with a bench reference unit
+       whose drain is held at 0.2 V.
+     - dac8_function in ``signoff run signoff/dac8.toml``.
