@@ -18,7 +18,7 @@ HOLD_V = 0.20
 TAIL_V = 0.18
 DEG_BIAS_V = 0.33
 STOP_S = 100e-6
-LONG_STOP_S = 600e-6
+LONG_STOP_S = 2e-3
 STEP_S = 0.5e-6
 SETTLE_TOLERANCE = 2e-3
 
@@ -160,7 +160,7 @@ def read_current_na(path, stop=STOP_S):
 
 def read_cases(header, netlist, cases, trim, name, workdir):
     """The settled sink current of each case in nA. A case that has not settled is run again on a
-    record six times as long, since a lost operating point leaves the DAC reference's filter node
+    record twenty times as long, since a lost operating point leaves the DAC reference's filter node
     to charge from its 4 nA branch, which takes longer than the normal record."""
     run_ngspice(deck(header, netlist, cases, trim), name, workdir)
     readings, slow = {}, []
