@@ -61,7 +61,7 @@ records: setup layout
 
 # the trim bench over 100 mismatch samples at the three corners, outside CI
 trim-record: setup layout
-	signoff sim benches/records/livenc_trim.toml trim --corner tt,ss_cold,ff_hot --samples 100 -j 4 \
+	signoff sim benches/records/livenc_trim.toml trim --corner tt,ss_cold,ff_hot --samples 100 -j 5 \
 		--out $(RECORDS)/sim.trim
 	$(PYTHON) -m trim.record $(RECORDS)/sim.trim/spec/values.csv $(RECORDS)/trim_record.txt doc/records/trim_record.txt
 
