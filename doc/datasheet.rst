@@ -224,7 +224,7 @@ csa_core, dac8 and pmos_sf extracted and bias_trim as its schematic, from
    * - DAC LSB error after trim, 30 samples
      -
      -
-     - DS_LSB30
+     - 4.89
      - %
      - at most 5
    * - DAC LSB error before trim, 30 samples
@@ -240,9 +240,9 @@ csa_core, dac8 and pmos_sf extracted and bias_trim as its schematic, from
      - nA
      - tt
    * - Full-scale change, idac_mon 0.15 to 0.35 V
-     - DS_ROUT_MIN
+     - 1.40
      -
-     - DS_ROUT_MAX
+     - 3.19
      - %
      - 100 samples, ``make trim-record``
    * - Model charge gain against transistors
@@ -384,6 +384,42 @@ The trim code is round(68 x 255 nA / reading) - 52. A reading beyond the
 range is clamped to 0 or 31 and flagged "clamped", and a missing, empty or
 garbled reading is an error with a non-zero exit. The code found at typical
 conditions is held at every corner.
+
+DAC accuracy over 100 samples
+-----------------------------
+
+``make trim-record`` runs the trim bench over 100 mismatch samples at each
+corner, with each sample trimmed at typical by the procedure above and its
+code held at the corner (dac8 extracted, bias_trim schematic). Its summary is
+doc/records/trim_record.txt.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 20 20 20
+
+   * - Corner
+     - Worst LSB error
+     - Sigma of the LSB error
+     - Mean full scale
+     - Sigma of the full scale
+   * - tt
+     - 1.73 %
+     - 0.38 %
+     - 254.9 nA
+     - 1.65 nA
+   * - ss_cold
+     - 4.10 %
+     - 0.92 %
+     - 251.7 nA
+     - 3.35 nA
+   * - ff_hot
+     - 4.89 %
+     - 0.85 %
+     - 259.4 nA
+     - 2.27 nA
+
+The held code's full scale sits 1.3 % low at ss_cold and 1.8 % high at ff_hot
+on average. Every result is within 5 %.
 
 Curves
 ------
@@ -539,10 +575,10 @@ missed. These targets of the design review are not met.
      - Best figure
    * - DAC LSB error after trim, 100 samples
      - 4 % aimed for (5 % limit met)
-     - DS_RECORD_WORST
+     - 4.10 % at ss_cold and 4.89 % at ff_hot
    * - Full-scale change at idac_mon
      - 1 %
-     - 1.40 to 3.12 % over 30 samples, the most at ff_hot
+     - 1.40 to 3.19 % over 100 samples, the most at ff_hot
    * - Wiring of the drawn DAC on the tails
      - about 6 fF a side
      - about 17 fF a side, return 340 to 521 ns

@@ -417,3 +417,26 @@ The DAC's PMOS mirror became 3u/24u for its output resistance. Its fingers
 stand upright, so their drain ends lay more than 20 um from the well tie
 below the row, and the kit's rule LU.a failed six times (``signoff run
 signoff/dac8.toml``). A second tie now runs above the row's tracks.
+
+Trim cases left unsettled by a lost operating point
+---------------------------------------------------
+
+In the 100-sample record 3 to 4 ss_cold samples stopped the trim bench at
+code 1 with a reading near 1 pA that had not settled, and in the 30 samples of
+``signoff run signoff/livenc.toml`` sample 10 did the same. ngspice's
+operating point had failed and its transient fallback left the DAC
+reference's filter node near 0 V. From there the code-1 current came back
+only after about 0.5 ms, against the 100 us record (hand run of sample 10's
+deck over 2 ms). A guess of 0.3 V on vbn_dac for the operating point mended
+one such sample but not all. A case that has not settled is now run again on
+a record of 2 ms, and all 300 runs of ``make trim-record`` gave a value.
+
+Model bench lost with the load-replica fault
+--------------------------------------------
+
+With the drawn dac8 and the load replica's sink at 9 units the model's pulse
+no longer returned within its record at tt and ss_cold, and the model bench
+stopped with an error, which counts as no catch. The bench now prints the
+model's gain and its return over the whole record in that case and leaves out
+the peaking time, so model_charge_gain still judges the fault (11.5 mV at
+ff_hot in a patched copy).

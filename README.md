@@ -49,7 +49,7 @@ says otherwise.
 | baseline shift, leakage 0 to 5 nA | at most 30 mV | 25.4 mV | ff_hot |
 | baseline sigma, 30 samples (stretch) | at most 5 mV | 2.67 mV | tt |
 | linearity, 1000 to 4000 electrons | at most 2 % | 0.46 % | ss_cold |
-| DAC LSB error after trim, 30 samples | at most 5 % | DAC_LSB_30 | DAC_LSB_30_WHERE |
+| DAC LSB error after trim, 30 samples | at most 5 % | 4.89 % | ff_hot, sample 24 |
 | DAC LSB error before trim, 30 samples | reported | 13.7 % largest | tt |
 | full scale after trim, sigma of 30 samples | reported | 1.79 nA | tt |
 | power at 1.2 V, 27 C | at most 10 uW | 8.01 uW | tt |
@@ -103,6 +103,12 @@ and on the model (model_charge_gain). The layout faults are MK1 and MK2's
 drains exchanged in csa_core and a bit unit tapped on its neighbour's drain in
 dac8, each caught by its leaf's lvs.
 
+Over 100 mismatch samples (`make trim-record`, doc/records/trim_record.txt)
+the LSB error after trim is at most 1.73 % at tt, 4.10 % at ss_cold and 4.89 %
+at ff_hot, with sigmas of 0.38, 0.92 and 0.85 %. Every one of the 300 results
+is within the 5 % of the specification, and the 4 % aimed for is not reached
+at ss_cold and ff_hot.
+
 doc/datasheet.rst is the integrator's reference. What is not met or not built
 yet is listed in signoff/pending, which CI prints.
 
@@ -141,7 +147,7 @@ their transistor points and redraws the datasheet's curves into doc/plots/
 `make cdet-record` runs the pulse and the margins at 100 and 200 fF of detector
 capacitance, and `make noise-breakdown` splits the output noise by device.
 `make trim-record` runs the trim bench over 100 mismatch samples at tt, ss_cold
-and ff_hot outside CI (TRIM_RECORD_TIME) and writes the worst
+and ff_hot outside CI (about 28 minutes on five threads) and writes the worst
 and sigma of the LSB error after trim and the mean and sigma of the full scale
 at each corner to build/records/trim_record.txt and doc/records/trim_record.txt.
 
