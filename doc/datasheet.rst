@@ -492,20 +492,21 @@ charge gain with the transistors'.
      - Model gain
      - Model return
    * - tt
-     - 20.33 mV
-     - 20.31 mV
-     - 156 ns
+     - 21.33 mV
+     - 21.27 mV
+     - 412 ns
    * - ss_cold
-     - 19.14 mV
-     - 19.18 mV
-     - 141 ns
+     - 20.05 mV
+     - 20.05 mV
+     - 298 ns
    * - ff_hot
-     - 21.39 mV
-     - 21.30 mV
-     - 193 ns
+     - 22.49 mV
+     - 22.33 mV
+     - 528 ns
 
-The model returns 5 to 15 % later than the transistors, because the inner hold
-node is only one pole.
+The figures come from ``signoff sim signoff/livenc.toml model`` on the drawn
+leaves. The model's return is within 1.5 % of the transistors' at tt and
+ff_hot and 12 % early at ss_cold (414, 340 and 521 ns).
 
 Layout
 ------

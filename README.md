@@ -175,19 +175,23 @@ python3 -m trim.trim readings.txt
 ## Run times
 
 Wall time of `signoff sim` for one run of each bench at ss_cold, with no
-mismatch samples (`make timing`, one ngspice thread a run):
+mismatch samples, on the drawn leaves (`make timing`, one ngspice thread a
+run). The pulse run took 17.8 s with dac8 and pmos_sf as schematics, so the
+drawn leaves keep it within twice that. The runs from power on shared the
+cores with a CI run and read high.
 
 | bench | time |
 |---|---|
-| pulse | 17.8 s |
-| noise | 13.7 s |
-| leakage | 16.8 s |
-| linearity | 56.1 s |
-| power | 4.8 s |
-| stability | 5.6 s |
-| stability_high_code | 6.3 s |
-| startup | 27.1 s |
-| trim | 17.0 s |
+| pulse | 33.8 s |
+| noise | 20.7 s |
+| leakage | 23.3 s |
+| linearity | 79.9 s |
+| power | 11.6 s |
+| stability | 15.8 s |
+| stability_high_code | 15.0 s |
+| startup | 35.3 s |
+| trim | 27.6 s |
 
-A whole CI run (.ci/run on a clean clone with an empty HOME) took 7.1 minutes on
-8 cores, with the model bench at three corners and the three planted faults.
+A whole CI run (.ci/run on a clean clone with an empty HOME) took 11.1
+minutes on 8 cores, with the four configurations, the model bench at three
+corners and the five planted faults.
