@@ -37,32 +37,42 @@ XPD sum sum vdd vdd sg13_lv_pmos w=3u l=24u ; long for the rout, since copy sits
 XPO copy sum vdd vdd sg13_lv_pmos w=3u l=24u
 
 * a long NMOS would rest at a Vgs of only 30 to 60 mV and a plain diode of it would sit in its
-* linear region, so the NMOS mirror is built of short devices, 24 in series for the rout and
-* for 11 um2 of gate an output; only the top device's drain sits on the tail
-XNDA copy copy nd_1 vss dac8_stack width=0.3u length=0.13u units=24
+* linear region, so the NMOS mirror is built of short devices in series
+* each branch is a self-cascoded composite: 18 devices below an inner node and 6 above it, all on
+* the copy line, so the top has three times the bottom's W/L and the inner node rests near
+* UT ln 4 at every code; the tail sees only the top's drain, and the composite is a current
+* source from about 5 UT
+* the diode is the same composite, so its bottom stack works at the outputs' drain voltage
+XNTA copy copy nt_1 vss dac8_stack width=0.3u length=0.13u units=24
+XNTB nt_1 copy nd_x vss dac8_stack width=0.3u length=0.13u units=24
+XNDA nd_x copy nd_1 vss dac8_stack width=0.3u length=0.13u units=24
 XNDB nd_1 copy nd_2 vss dac8_stack width=0.3u length=0.13u units=24
 XNDC nd_2 copy nd_3 vss dac8_stack width=0.3u length=0.13u units=24
 XNDD nd_3 copy nd_4 vss dac8_stack width=0.3u length=0.13u units=24
 XNDE nd_4 copy nd_5 vss dac8_stack width=0.3u length=0.13u units=24
-XNDF nd_5 copy nd_6 vss dac8_stack width=0.3u length=0.13u units=24
-XNDG nd_6 copy nd_7 vss dac8_stack width=0.3u length=0.13u units=24
-XNDH nd_7 copy vss vss dac8_stack width=0.3u length=0.13u units=24
-XOAA out_a copy oa_1 vss dac8_stack width=0.3u length=0.13u units=12
+XNDF nd_5 copy vss vss dac8_stack width=0.3u length=0.13u units=24
+XOAA oa_x copy oa_1 vss dac8_stack width=0.3u length=0.13u units=12
 XOAB oa_1 copy oa_2 vss dac8_stack width=0.3u length=0.13u units=12
 XOAC oa_2 copy oa_3 vss dac8_stack width=0.3u length=0.13u units=12
 XOAD oa_3 copy oa_4 vss dac8_stack width=0.3u length=0.13u units=12
 XOAE oa_4 copy oa_5 vss dac8_stack width=0.3u length=0.13u units=12
-XOAF oa_5 copy oa_6 vss dac8_stack width=0.3u length=0.13u units=12
-XOAG oa_6 copy oa_7 vss dac8_stack width=0.3u length=0.13u units=12
-XOAH oa_7 copy vss vss dac8_stack width=0.3u length=0.13u units=12
-XOBA out_b copy ob_1 vss dac8_stack width=0.3u length=0.13u units=12
+XOAF oa_5 copy vss vss dac8_stack width=0.3u length=0.13u units=12
+XOBA ob_x copy ob_1 vss dac8_stack width=0.3u length=0.13u units=12
 XOBB ob_1 copy ob_2 vss dac8_stack width=0.3u length=0.13u units=12
 XOBC ob_2 copy ob_3 vss dac8_stack width=0.3u length=0.13u units=12
 XOBD ob_3 copy ob_4 vss dac8_stack width=0.3u length=0.13u units=12
 XOBE ob_4 copy ob_5 vss dac8_stack width=0.3u length=0.13u units=12
-XOBF ob_5 copy ob_6 vss dac8_stack width=0.3u length=0.13u units=12
-XOBG ob_6 copy ob_7 vss dac8_stack width=0.3u length=0.13u units=12
-XOBH ob_7 copy vss vss dac8_stack width=0.3u length=0.13u units=12
+XOBF ob_5 copy vss vss dac8_stack width=0.3u length=0.13u units=12
+
+* output tops, two on each inner node: one to its tail, one to idac_mon
+XTAA tail_a run_gate ta_1 vss dac8_stack width=0.3u length=0.13u units=12
+XTAB ta_1 run_gate oa_x vss dac8_stack width=0.3u length=0.13u units=12
+XTBA tail_b run_gate tb_1 vss dac8_stack width=0.3u length=0.13u units=12
+XTBB tb_1 run_gate ob_x vss dac8_stack width=0.3u length=0.13u units=12
+XMAA idac_mon mon_gate ma_1 vss dac8_stack width=0.3u length=0.13u units=12
+XMAB ma_1 mon_gate oa_x vss dac8_stack width=0.3u length=0.13u units=12
+XMBA idac_mon mon_gate mb_1 vss dac8_stack width=0.3u length=0.13u units=12
+XMBB mb_1 mon_gate ob_x vss dac8_stack width=0.3u length=0.13u units=12
 
 * degeneration bias
 * two units mirrored into deg_bias feed the replicas in the pair; one more unit on each tail
@@ -74,11 +84,12 @@ XURA tail_a vbn_dac vss vss dac8_stack width=0.3u length=10u units=1
 XURB tail_b vbn_dac vss vss dac8_stack width=0.3u length=10u units=1
 
 * test steering
-* minimum switches, 128 nA drops about 2 mV across each
-XTA tail_a test_b out_a vss sg13_lv_nmos w=0.15u l=0.13u
-XTB tail_b test_b out_b vss sg13_lv_nmos w=0.15u l=0.13u
-XMA idac_mon dac_test out_a vss sg13_lv_nmos w=0.15u l=0.13u
-XMB idac_mon dac_test out_b vss sg13_lv_nmos w=0.15u l=0.13u
+* each top gate is passed the copy line or held at vss; the gates carry no current, so the
+* switches are stacks of three minimum devices for their low leakage out of the copy line
+XGR copy test_b run_gate vss dac8_stack width=0.15u length=0.13u units=1
+XGRO run_gate dac_test vss vss dac8_stack width=0.15u length=0.13u units=1
+XGM copy dac_test mon_gate vss dac8_stack width=0.15u length=0.13u units=1
+XGMO mon_gate test_b vss vss dac8_stack width=0.15u length=0.13u units=1
 
 * select inverter
 XINVP test_b dac_test vdd vdd sg13_lv_pmos w=0.15u l=0.13u
