@@ -22,7 +22,7 @@ icn vdd vcn 4u
 XCND vcn vcn cn_drop 0 sg13_lv_nmos w=2u l=0.3u
 XCNT cn_drop vcn 0 0 sg13_lv_nmos w=1u l=4u
 
-vvref vref_source 0 0.29
+vvref vref_source 0 0.35
 rvref vref_source vref_k 10k
 
 * 2Ip of 20 nA, half from each tail, plus the 1 nA that each replica diode adds there

@@ -20,13 +20,13 @@ rbias vbn_loop vbn_dac 10k
 cbias vbn_dac 0 1p
 
 * tails, deg_bias and idac_mon at their working voltages
-vtail_a tail_a_hold 0 0.2
+vtail_a tail_a_hold 0 0.23
 rtail_a tail_a tail_a_hold 1k
-vtail_b tail_b_hold 0 0.2
+vtail_b tail_b_hold 0 0.23
 rtail_b tail_b tail_b_hold 1k
-vdeg deg_hold 0 0.33
+vdeg deg_hold 0 0.36
 rdeg deg_bias deg_hold 1k
-vmon mon_hold 0 0.2
+vmon mon_hold 0 0.23
 rmon idac_mon mon_hold 1k
 
 * static inputs, steered to the tails; bits 2 and 4 follow a sweep from code 20 down to code 0
@@ -57,7 +57,7 @@ set num_threads=1
 dc vsweep 1 0 -0.05
 let sink = -i(vtail_a) - i(vtail_b)
 let last = length(sink) - 1
-let held = abs(v(ref_drain) - 0.2) lt 1e-3 and abs(v(tail_a) - 0.2) lt 5e-3 and abs(v(tail_b) - 0.2) lt 5e-3
+let held = abs(v(ref_drain) - 0.2) lt 1e-3 and abs(v(tail_a) - 0.23) lt 5e-3 and abs(v(tail_b) - 0.23) lt 5e-3
 if length(sink) eq 21 and held[0] and held[last]
   let code20_na = 1e9 * (sink[0] - sink[last])
   echo "code20_na = $&code20_na"

@@ -15,8 +15,8 @@ XMK2 md fb tail_b vss sg13_lv_nmos w=4u l=4u
 * conducts 23 times the 1 nA of each replica over UT, near 1.1 MOhm, and holds the pair's
 * transconductance under about 0.7 uS at high codes where the loop would otherwise ring
 XMR tail_a deg_bias tail_b vss sg13_lv_nmos w=3.5u l=0.5u
-XMRA deg_bias deg_bias tail_a vss sg13_lv_nmos w=0.15u l=0.5u
-XMRB deg_bias deg_bias tail_b vss sg13_lv_nmos w=0.15u l=0.5u
+XMRA deg_bias deg_bias tail_a vss sg13_lv_nmos w=0.15u l=1u
+XMRB deg_bias deg_bias tail_b vss sg13_lv_nmos w=0.15u l=1u
 
 * lead capacitors, 6.3 fF and 18.9 fF
 * each moves its tail with fb about as far as it moves at low frequency at code 20, so the

@@ -14,9 +14,9 @@ from command import BenchError, environment, print_figures, run_ngspice  # noqa:
 LSB_NA = 1.0
 CODES = 255
 MID_TRIM = 16
-HOLD_V = 0.20
-TAIL_V = 0.18
-DEG_BIAS_V = 0.33
+HOLD_V = 0.23
+TAIL_V = 0.23
+DEG_BIAS_V = 0.36
 STOP_S = 100e-6
 LONG_STOP_S = 2e-3
 STEP_S = 0.5e-6

@@ -1,7 +1,7 @@
 .include $ROOT/cells/livenc_channel.spice
 
 * codes and bench levels
-.param code=20 trim=16 dac_test=0 vref=0.29 vmon=0.2
+.param code=20 trim=16 dac_test=0 vref=0.35 vmon=0.23
 .param bit0={floor(code/1)-2*floor(code/2)} bit1={floor(code/2)-2*floor(code/4)}
 .param bit2={floor(code/4)-2*floor(code/8)} bit3={floor(code/8)-2*floor(code/16)}
 .param bit4={floor(code/16)-2*floor(code/32)} bit5={floor(code/32)-2*floor(code/64)}
