@@ -4,7 +4,7 @@ export PATH := $(abspath $(VENV))/bin:$(PATH)
 CONFIG := signoff/livenc.toml
 BENCHES := pulse noise leakage linearity power stability stability_high_code startup trim
 
-.PHONY: setup typical test signoff timing crossings clean
+.PHONY: setup typical pulse-plot test signoff timing crossings clean
 
 setup: $(VENV)/.done
 
@@ -15,7 +15,12 @@ $(VENV)/.done: requirements.txt
 
 typical: setup layout
 	signoff sim $(CONFIG) pulse --corner tt --samples 0
-	$(PYTHON) benches/plot_pulse.py build/signoff/livenc.sim.pulse/spec/pulse/tt/pulse.txt doc/plots/pulse_tt.png
+	@mkdir -p build/plots
+	$(PYTHON) benches/plot_pulse.py build/signoff/livenc.sim.pulse/spec/pulse/tt/pulse.txt build/plots/pulse_tt.png
+
+# the datasheet's pulse picture, from a fresh typical run
+pulse-plot: typical
+	cp build/plots/pulse_tt.png doc/plots/pulse_tt.png
 
 test: setup
 	$(PYTHON) -m pytest -q tests
