@@ -383,6 +383,30 @@ def startup(t, out, start=0.0, band=5e-3, window=1e-6):
     return {"settle_us": (entered - start) * 1e6}
 
 
+def supply_step(t, out, step_at, band=1e-3, window=1e-6):
+    """Largest excursion of out after a supply step at step_at, its lasting shift, both in mV, and
+    the time from the step until out stays within band of its new level, in us."""
+    t, out = _check(t, out)
+    if not (t[0] + window <= step_at and step_at + window <= t[-1] - window):
+        raise MeasureError("the step and its windows do not fit the record")
+    before = window_mean(t, out, step_at - window, step_at)
+    final = window_mean(t, out, t[-1] - window, t[-1])
+    after = t >= step_at
+    excursion = out[after] - before
+    peak = float(excursion[np.argmax(np.abs(excursion))])
+    outside = after & (np.abs(out - final) > band)
+    if outside[-1]:
+        raise MeasureError("output is not settled at the end of the record")
+    settle = 0.0
+    if np.any(outside):
+        last = int(np.nonzero(outside)[0][-1])
+        edge = final + band if out[last] > final else final - band
+        ta, tb = t[last], t[last + 1]
+        va, vb = out[last], out[last + 1]
+        settle = ta + (edge - va) * (tb - ta) / (vb - va) - step_at
+    return {"step_peak_mv": peak * 1e3, "step_shift_mv": (final - before) * 1e3, "step_settle_us": settle * 1e6}
+
+
 def integrated_noise(frequency, density, low=1e3, high=1e9):
     """RMS of a noise density (V/sqrt(Hz)) from low to high, power law between points."""
     frequency, density = _check(frequency, density, minimum_rows=2)
@@ -531,6 +555,11 @@ def _run_startup(args):
     return startup(t, vectors[0], start=args.start, band=args.band, window=args.window)
 
 
+def _run_supply_step(args):
+    t, vectors = _vectors(args.file, (1,))
+    return supply_step(t, vectors[0], args.step_at, band=args.band, window=args.window)
+
+
 def _run_enc(args):
     t, vectors = _vectors(args.pulse_file, (1, 3, 4))
     gain = pulse_gain(t, vectors[0], args.t0, window=args.window)
@@ -592,6 +621,13 @@ def _parser():
     command.add_argument("--band", type=number, default=5e-3)
     command.add_argument("--window", type=number, default=1e-6)
     command.set_defaults(run=_run_startup)
+
+    command = commands.add_parser("supply-step", help="out around a step of the supply")
+    command.add_argument("file")
+    command.add_argument("--step-at", type=number, required=True, help="time of the step, s")
+    command.add_argument("--band", type=number, default=1e-3)
+    command.add_argument("--window", type=number, default=1e-6)
+    command.set_defaults(run=_run_supply_step)
 
     command = commands.add_parser("code-range", help="code and tail current, a line each")
     command.add_argument("file")

@@ -354,6 +354,60 @@ def test_startup_errors():
         measure.startup(t, 0.9 * t / t[-1])
 
 
+# supply step
+
+def step_record(peak, shift=0.5e-3, tau=1e-6, step_at=5e-6):
+    t = np.linspace(0, 30e-6, 30001)
+    out = 0.7 + np.where(t < step_at, 0.0, shift + (peak - shift) * np.exp(-np.clip(t - step_at, 0, None) / tau))
+    return t, out
+
+
+def test_supply_step_known_decay():
+    t, out = step_record(3.1e-3)
+    result = measure.supply_step(t, out, 5e-6)
+    assert result["step_peak_mv"] == pytest.approx(3.1, abs=0.01)
+    assert result["step_shift_mv"] == pytest.approx(0.5, abs=0.01)
+    assert result["step_settle_us"] == pytest.approx(math.log(2.6), abs=2e-3)
+
+
+def test_supply_step_keeps_the_sign():
+    t, out = step_record(-3.1e-3, shift=-0.5e-3)
+    result = measure.supply_step(t, out, 5e-6)
+    assert result["step_peak_mv"] == pytest.approx(-3.1, abs=0.01)
+    assert result["step_shift_mv"] == pytest.approx(-0.5, abs=0.01)
+    assert result["step_settle_us"] == pytest.approx(math.log(2.6), abs=2e-3)
+
+
+@pytest.mark.parametrize("first, second", [(2e-3, -4e-3), (-2e-3, 4e-3)])
+def test_supply_step_takes_the_larger_excursion(first, second):
+    t = np.linspace(0, 30e-6, 30001)
+    out = 0.7 + first * np.exp(-((t - 6e-6) / 0.3e-6) ** 2) + second * np.exp(-((t - 8e-6) / 0.3e-6) ** 2)
+    assert measure.supply_step(t, out, 5e-6)["step_peak_mv"] == pytest.approx(second * 1e3, abs=0.01)
+
+
+def test_supply_step_inside_the_band_settles_at_once():
+    t, out = step_record(0.6e-3)
+    assert measure.supply_step(t, out, 5e-6)["step_settle_us"] == 0.0
+
+
+def test_supply_step_errors():
+    t, out = step_record(3.1e-3)
+    with pytest.raises(MeasureError, match="not settled"):
+        measure.supply_step(t, out + np.clip(t - 5e-6, 0, None) * 5e3, 5e-6)
+    with pytest.raises(MeasureError, match="do not fit"):
+        measure.supply_step(t, out, 29.5e-6)
+
+
+def test_cli_supply_step(tmp_path):
+    t, out = step_record(3.1e-3)
+    path = tmp_path / "step.txt"
+    write_wrdata(path, t, out)
+    result = run_cli("supply-step", path, "--step-at", "5u")
+    assert result.returncode == 0, result.stderr
+    assert figures(result.stdout)["step_peak_mv"] == pytest.approx(3.1, abs=0.01)
+    assert run_cli("supply-step", tmp_path / "absent.txt", "--step-at", "5u").returncode != 0
+
+
 # noise
 
 def test_integrated_white_noise():

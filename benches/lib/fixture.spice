@@ -10,9 +10,10 @@
 .param tbit2={floor(trim/4)-2*floor(trim/8)} tbit3={floor(trim/8)-2*floor(trim/16)}
 .param tbit4={floor(trim/16)-2*floor(trim/32)}
 
-* supply_start below 1 ramps the supply and the static inputs from that share of vdd over 10 us
-.param supply_start=1
-vdd vdd 0 pwl(0 {vdd*supply_start} 10u {vdd})
+* supply_start below 1 ramps the supply and the static inputs from that share of vdd over 10 us;
+* supply_step moves the supply alone by that much at step_at, with a 1 ns edge
+.param supply_start=1 supply_step=0 step_at=1
+vdd vdd 0 pwl(0 {vdd*supply_start} 10u {vdd} {step_at} {vdd} {step_at+1n} {vdd+supply_step})
 
 iiref 0 iref 1u
 riref iref 0 100meg

@@ -17,6 +17,8 @@ foreach value 1 2 5 10 20 40 60 80 100 120 140 160 180 200 220 240 255
   op
   let tail_mean = (v(xdut.tail_a) + v(xdut.tail_b)) / 2
   set tail_text = "$&tail_mean"
+  let in_tail_mv = 1e3 * (v(in) - v(xdut.tail_a))
+  echo "in_tail_mv_code$value = $&in_tail_mv"
   alterparam dac_test=1
   alterparam vmon=$tail_text
   reset
