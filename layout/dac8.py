@@ -7,7 +7,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import klayout.db as db  # noqa: E402
 
 from drawing import (  # noqa: E402
-    UNIT_GAP, WIRE, Canvas, active_box, bridge, build_row, centroid, contacts, gate_middle, gate_pad, interleave, land,
+    PAD, WIRE, Canvas, active_box, bridge, build_row, centroid, contacts, gate_middle, gate_pad, interleave, land,
     make_mos, mos_cell, ntap, ptap, ptap_column, row_centre, row_gates, row_tracks, run_column, shapes, stub,
     tie_dummy, main,
 )
@@ -24,12 +24,9 @@ EDGE_GAP = 0.9       # from a dummy row to the array, room for the gate contacts
 SPARE_GAP = 0.6      # around the first and last rows, so that a spare unit's gate can be cut off
 FINGER_PITCH = 1.1   # output mirror fingers
 LEVEL_PITCH = 2.2    # output mirror levels, three tracks between each two
-TOP_PITCH = 1.0      # output mirror tracks above its first level
 SWITCH_PITCH = 3     # bit switches, in rows of the array
-TAIL_RISE = 0.9      # from the array's top vss line to the tails' Metal4 run
-STEER_RISE = 1.5     # from the tails' run to the steering row
-OUT_RISE = 1.2       # from the steering row's ties to the first output line
-OUT_APART = 8.5      # between the two output lines, beyond Magic's coupling halo
+TOPS_RISE = 1.3      # from the array's top vss line to the mirror tops' first row
+STEER_RISE = 2.3     # from the array's top vss line to the steering row
 END = 0.15           # a wire runs this far past the via at its end, for the endcap rules
 
 
@@ -192,8 +189,10 @@ def draw_array(canvas, groups, grid, bias, vss):
     # units, each level tapped onto the bus of its group's net
     index_of = {group.name: index for index, group in enumerate(groups)}
     # a single unit's inner nodes are its own, so only its drain is tapped; the replica sinks share
-    # the last column's top and take the first and last bus slots there, far apart
+    # the last column's top, where the upper one takes the free first bus slot and the lower one rises
+    # straight from its drain, so that the two tails are alike and short
     taps = {group.name: levels if group.count > 1 else 1 for group in groups}
+    straight = [group.name for group in groups if group.count == 1 and group.name == grid[-2][-1]]
     slot = dict(index_of)
     replicas = [group.name for group in groups[1:] if group.count == 1]
     slot.update(zip(replicas, (0, len(groups) - 1)))
@@ -209,6 +208,9 @@ def draw_array(canvas, groups, grid, bias, vss):
                 continue
             for level in range(taps[name]):
                 bus = x + gate_spans[level][0] + BUS_START + BUS_PITCH * slot[name]
+                if name in straight:
+                    bus = x + terminals[level]
+                    canvas.square("m2", bus, centre, 0.40)
                 canvas.via(x + terminals[level], centre, "m1", "m2", upper_pad=WIRE)
                 canvas.hwire("m2", x + terminals[level] - END, bus + END, centre)
                 canvas.via(bus, centre, "m2", "m3", lower_pad=WIRE, upper_pad=WIRE)
@@ -266,84 +268,256 @@ def buses(canvas, groups, vias, lines, right_of):
 
 # output mirror
 
-def draw_mirror(canvas, stacks, x, y_bottom):
-    """Each level of the three stacks in one row, left and right halves mirrored, with tracks between."""
-    levels = len(stacks[0][1])
-    if any(len(levels_of) != levels for _, levels_of in stacks):
-        raise SystemExit("the output mirror's stacks differ in length")
-    counts = {}
-    for key, levels_of in stacks:
-        per_level = {device.m for device in levels_of}
-        if len(per_level) != 1 or per_level.pop() % 2:
-            raise SystemExit(f"{key}: an output stack needs one even count on every level")
-        counts[key] = levels_of[0].m // 2
-    half = interleave(counts)
-    pattern = half + half[::-1]
-    by_key = dict(stacks)
+@dataclasses.dataclass
+class Composite:
+    """One branch of the output mirror: its bottom stack and its tops, each from the top net down."""
+    bottom: list
+    tops: dict
 
-    tie_left = x
-    copy_left = x + 0.7
-    first = x + 1.2
-    half_width = FINGER_PITCH * (len(half) - 1) + 0.81
-    tie_middle = first + half_width + 0.75
-    second = tie_middle + 0.75
-    copy_right = second + half_width + 0.5
-    tie_right = second + half_width + 1.2
-    starts = [first + FINGER_PITCH * index for index in range(len(half))]
-    starts += [second + FINGER_PITCH * index for index in range(len(half))]
+    @property
+    def inner(self):
+        return self.bottom[0].drain
 
-    ys = [y_bottom + 1.2 + LEVEL_PITCH * (levels - 1 - level) for level in range(levels)]
-    # the diode's top drains land on their own gate bar, so the outputs' tracks run above it alone;
-    # the outputs sit on different metals, since their coupling would bypass the degeneration
-    top_net = stacks[0][0]
-    top_tracks = {stacks[1][0]: ys[0] + 1.0, stacks[2][0]: ys[0] + 1.0 + TOP_PITCH}
-    top_metals = {stacks[1][0]: "m2", stacks[2][0]: "m4"}
-    vss_track = ys[-1] - 0.55
+
+def climb(pool, net, stop):
+    """The devices of a series chain from net upward, bottom first, until the chain reaches a net in stop."""
+    devices = []
+    while net not in stop:
+        found = [device for device in pool if device.source == net]
+        if len(found) != 1:
+            raise SystemExit(f"the mirror chain through {net} is no single series stack")
+        devices.append(found[0])
+        net = found[0].drain
+    return devices
+
+
+def composites(devices, copy_net, vss, tails, monitor):
+    """The diode and the two outputs, from the schematic: bottoms on the copy line, tops above the inner nodes."""
+    on_copy = [d for n, d in devices.items() if "." in n and d.gate == copy_net]
+    starts = [d for d in on_copy if d.source == vss]
+    chains = []
+    for start in starts:
+        chain, net = [start], start.drain
+        while net != copy_net and (found := [d for d in on_copy if d.source == net]):
+            if len(found) != 1:
+                raise SystemExit(f"the copy line's chain through {net} branches")
+            chain.append(found[0])
+            net = found[0].drain
+        chains.append(chain)
+    diodes = [chain for chain in chains if chain[-1].drain == copy_net]
+    outputs = [chain for chain in chains if chain[-1].drain != copy_net]
+    if len(diodes) != 1 or len(outputs) != 2:
+        raise SystemExit("the output mirror needs one diode and two output stacks on the copy line")
+
+    ends = {*tails, monitor}
+    pool = [d for n, d in devices.items() if "." in n and d.gate != copy_net]
+    branches = {}
+    for bottom in outputs:
+        inner = bottom[-1].drain
+        tops = [[first, *climb(pool, first.drain, ends)] for first in pool if first.source == inner]
+        reached = sorted(top[-1].drain for top in tops)
+        tail = [net for net in reached if net in tails]
+        if len(tops) != 2 or len(tail) != 1 or monitor not in reached:
+            raise SystemExit(f"{inner} needs one top stack to a tail and one to {monitor}")
+        if any(len({d.gate for d in top}) != 1 for top in tops):
+            raise SystemExit(f"a top stack on {inner} has more than one gate net")
+        branches[tail[0]] = Composite(bottom[::-1], {top[-1].drain: top[::-1] for top in tops})
+    if sorted(branches) != sorted(tails):
+        raise SystemExit("each tail needs its own output composite")
+
+    a, b = (branches[net] for net in tails)
+    bottom_levels = {len(a.bottom), len(b.bottom)}
+    top_levels = {len(top) for branch in (a, b) for top in branch.tops.values()}
+    if len(bottom_levels) != 1 or len(top_levels) != 1:
+        raise SystemExit("the output composites need bottoms of one length and tops of one length")
+    run_gates = {a.tops[tails[0]][0].gate, b.tops[tails[1]][0].gate}
+    monitor_gates = {a.tops[monitor][0].gate, b.tops[monitor][0].gate}
+    if len(run_gates) != 1 or len(monitor_gates) != 1 or run_gates == monitor_gates:
+        raise SystemExit("the run tops and the monitor tops need a gate line each")
+    diode = diodes[0][::-1]
+    split = top_levels.pop()
+    if len(diode) != split + bottom_levels.pop():
+        raise SystemExit("the diode does not split into a top and a bottom like the output composites")
+    branch = Composite(diode[split:], {copy_net: diode[:split]})
+
+    levels = [device for stack in (branch, a, b) for device in (*stack.bottom, *sum(stack.tops.values(), []))]
+    if len({(device.w, device.l, device.model, device.ng) for device in levels}) != 1:
+        raise SystemExit("the output mirror's devices differ in size, so they cannot share its rows")
+    return branch, a, b, run_gates.pop(), monitor_gates.pop()
+
+
+def counts(stack, name):
+    per_level = {device.m for device in stack}
+    if len(per_level) != 1 or per_level.pop() % 2:
+        raise SystemExit(f"{name}: a mirror stack needs one even count on every level")
+    return stack[0].m
+
+
+def block_positions(regions, edges, x):
+    """Finger starts of each region, and the x of every tie and gate pad; edges[i] holds the items left of
+    region i, the last entry those at the right end."""
+    starts, items = [], []
+    last, at = None, x
+    for index in range(len(regions) + 1):
+        for item in edges[index]:
+            if last is None:
+                at = x
+            elif last == "finger":
+                at = at + 0.81 + (0.75 if item == "tie" else 0.5)
+            else:
+                at = at + 0.7
+            items.append((index, item, at))
+            last = item
+        if index == len(regions):
+            break
+        region = []
+        for _ in regions[index][1][0]:
+            if last is None:
+                at = x
+            elif last == "finger":
+                at = at + FINGER_PITCH
+            else:
+                at = at + (0.75 if last == "tie" else 0.5)
+            region.append(at)
+            last = "finger"
+        starts.append(region)
+    return starts, items
+
+
+def drop(canvas, column, y, metal):
+    """A narrow Metal1 run from a finger's strip to a track at height y, and vias up to the track's metal."""
+    canvas.rect("m1", column.x - 0.08, min(column.y0, y), column.x + 0.08, max(column.y1, y))
+    canvas.rect("m1", column.x - WIRE / 2, y - 0.15, column.x + WIRE / 2, y + 0.15)
+    canvas.via(column.x, y, "m1", metal, lower_pad=WIRE, upper_pad=WIRE)
+
+
+def merged_start(stacks, regions, starts, ys, lines, strips, index, level, side):
+    """Where a row whose fingers share their strips fits in its region: as near the given side as it can be
+    while its runs keep clear of the neighbouring levels' runs to other nets."""
+    gate, rows = regions[index]
+    keys = rows[level]
+    if len(set(keys)) != 1 or len(keys) % 2:
+        raise SystemExit("a row of fingers that share their strips needs one stack and an even count")
+    device = stacks[keys[0]][level]
+    pitch = strips[1] - strips[0]
+    runs = []
+    for other in (level - 1, level + 1):
+        if 0 <= other < len(ys):
+            for start, key in zip(starts[index], rows[other]):
+                near = stacks[key][other]
+                for strip, net in zip(strips, (near.source, near.drain)):
+                    if net != gate:
+                        runs.append((start + strip, *sorted((ys[other], lines[net][0])), net))
+    low, high = starts[index][0], starts[index][-1] - pitch * (len(keys) - 1)
+    candidates = [high - 0.01 * step for step in range(int((high - low) / 0.01) + 1)]
+    for first in candidates if side == "right" else candidates[::-1]:
+        clear = True
+        for k in range(len(keys) + 1):
+            at, net = first + strips[0] + pitch * k, device.drain if k % 2 else device.source
+            y0, y1 = sorted((ys[level], lines[net][0]))
+            clear = clear and all(abs(at - x) >= 0.45 or net == other or y1 < low_y - 0.3 or y0 > high_y + 0.3
+                                  for x, low_y, high_y, other in runs)
+        if clear:
+            return first
+    raise SystemExit("a row of fingers that share their strips finds no place clear of its neighbours' runs")
+
+
+def draw_block(canvas, stacks, regions, edges, x, ys, lines, merged=None):
+    """Rows of single fingers, one a level, in regions side by side that each have their own gate bar.
+
+    stacks maps a key to its devices from the top net down; regions holds each region's gate net and its keys
+    for every level, left to right; lines maps a net to its track's height, metal and form: "whole" in one
+    piece, "joined" in a piece for each region joined on Metal3, "pieces" left to the caller. A finger whose
+    drain is its own gate lands on the gate bar. The rows that merged names, as (region, level), are one
+    diffusion whose fingers share their strips, pushed towards the side given.
+    """
+    if any(len({len(keys) for keys in rows}) != 1 or len(rows) != len(ys) for _, rows in regions):
+        raise SystemExit("a mirror region needs as many fingers on every level")
+    merged = merged or {}
+    starts, items = block_positions(regions, edges, x)
+    pads = [(index, item[1], at) for index, item, at in items if item != "tie"]
+    sample = one(next(iter(stacks.values()))[0])
+    cell = mos_cell(canvas, sample, sample.w)
+    active = active_box(cell, canvas)
+    strips = [(box.left + box.right) / 2 - active.left for box in shapes(cell, canvas, "m1")]
+    taps, bars, runs = {}, {}, []
     for level, y in enumerate(ys):
-        below = {key: y - 0.55 - 0.5 * index for index, (key, _) in enumerate(stacks)}
-        above = top_tracks if level == 0 else {key: ys[level - 1] - 0.55 - 0.5 * index
-                                               for index, (key, _) in enumerate(stacks)}
-        for half_start, half_end, pad_x in ((0, len(half), copy_left), (len(half), len(pattern), copy_right)):
-            gates = []
-            for index in range(half_start, half_end):
-                key = pattern[index]
-                finger = make_mos(canvas, one(by_key[key][level]), starts[index], y)
-                stub(canvas, finger.columns[0], vss_track if level == levels - 1 else below[key])
-                drain = finger.columns[1]
-                if level == 0 and key == top_net:
-                    stub(canvas, drain, y + 0.69, via=False)
-                    canvas.square("cont", drain.x, y + 0.54, 0.16)
-                elif level == 0 and top_metals[key] != "m2":
-                    canvas.rect("m1", drain.x - WIRE / 2, drain.y0, drain.x + WIRE / 2, above[key] + 0.15)
-                    canvas.via(drain.x, above[key], "m1", top_metals[key], lower_pad=WIRE, upper_pad=WIRE)
-                else:
-                    stub(canvas, drain, above[key])
+        for index, (gate, rows) in enumerate(regions):
+            gates, landed = [], []
+            places = starts[index]
+            if (index, level) in merged:
+                origin = merged_start(stacks, regions, starts, ys, lines, strips, index, level, merged[index, level])
+                places = [origin + (strips[1] - strips[0]) * k for k in range(len(places))]
+            for position, (start, key) in enumerate(zip(places, rows[level])):
+                device = one(stacks[key][level])
+                # a landing drain takes the left strip, clear of the drains that the level above drops past
+                # it on the right; in a merged row every other finger is turned, so that neighbours share a strip
+                first = device.drain == gate or ((index, level) in merged and position % 2 == 1)
+                finger = make_mos(canvas, device, start, y, drain_first=first)
                 gates.append(finger.gates[0])
-                last_drain = drain.x
-            x0 = min(pad_x - 0.15, gates[0][0])
-            x1 = max(pad_x + 0.15, gates[-1][1], last_drain + 0.16)
+                for column in finger.columns:
+                    if column.net == gate:
+                        canvas.rect("m1", column.x - WIRE / 2, column.y0, column.x + WIRE / 2, y + 0.69)
+                        canvas.square("cont", column.x, y + 0.54, 0.16)
+                        landed.append(column.x)
+                        continue
+                    if column.net not in lines:
+                        raise SystemExit(f"{column.net} has no track in the output mirror")
+                    line_y, _, metal = lines[column.net]
+                    bar = bars.get((column.net, index))
+                    joins = bar is not None and bar[0] - 0.6 <= column.x <= bar[1] + 0.6
+                    if joins or ((index, level) in merged and column.net == device.source):
+                        canvas.rect("m1", column.x - 0.08, min(column.y0, line_y), column.x + 0.08,
+                                    max(column.y1, line_y))
+                        bar = bars.setdefault((column.net, index), [column.x, column.x, line_y, metal])
+                        bar[0], bar[1] = min(bar[0], column.x), max(bar[1], column.x)
+                        continue
+                    drop(canvas, column, line_y, metal)
+                    runs.append((index, column.x, *sorted((column.y0, line_y)), column.net))
+                    taps.setdefault(column.net, {}).setdefault(index, set()).add(column.x)
+            own = [at for side, net, at in pads if net == gate and side in (index, index + 1)]
+            x0 = min([gates[0][0], *(at - 0.15 for at in own), *(at - 0.16 for at in landed)])
+            x1 = max([gates[-1][1], *(at + 0.15 for at in own), *(at + 0.16 for at in landed)])
             canvas.rect("poly", x0, y + 0.38, x1, y + 0.70)
-            canvas.square("cont", pad_x, y + 0.54, 0.16)
-            canvas.square("m1", pad_x, y + 0.54, 0.30)
-        for index, (key, _) in enumerate(stacks):
-            if level < levels - 1:
-                canvas.hwire("m2", starts[0], starts[-1] + 0.81, below[key])
+            for at in own:
+                canvas.square("cont", at, y + 0.54, 0.16)
+                canvas.square("m1", at, y + 0.54, 0.30)
+    low, high = min(ys) + 0.54 - 0.15, max(ys) + 0.54 + 0.15
+    for _, _, at in pads:
+        canvas.vwire("m1", at, low, high, 0.30)
 
-    # gate lines at both ends, joined below the lowest level, away from the outputs
-    low = ys[-1] + 0.54 - 0.15
-    for key, y in top_tracks.items():
-        canvas.hwire(top_metals[key], starts[0] - 0.2, starts[-1] + 0.81, y)
-    for pad_x in (copy_left, copy_right):
-        canvas.vwire("m1", pad_x, low, ys[0] + 0.54 + 0.15, 0.30)
-        canvas.via(pad_x, low + 0.15, "m1", "m3", upper_pad=WIRE)
-    canvas.hwire("m3", copy_left - END, copy_right + END, low + 0.15)
-    for tie in (tie_left, tie_middle, tie_right):
-        ptap_column(canvas, tie, vss_track - 1.0, top_tracks[stacks[-1][0]])
-        canvas.via(tie, vss_track, "m1", "m2", lower_pad=0.30, upper_pad=WIRE)
-    canvas.hwire("m2", tie_left - END, tie_right + END, vss_track)
+    # a merged row's sources and the drains above them meet on a Metal1 bar, which one via takes to the
+    # track, since their strips fall on no common pitch
+    for (net, index), (x0, x1, y, metal) in bars.items():
+        if any(side == index and other != net and x0 - 0.4 < at < x1 + 0.4 and low_y < y + 0.3 and high_y > y - 0.3
+               for side, at, low_y, high_y, other in runs):
+            raise SystemExit(f"the Metal1 bar of {net} crosses another net's run")
+        canvas.rect("m1", x0 - 0.08, y - 0.13, x1 + 0.08, y + 0.13)
+        middle = (x0 + x1) / 2
+        canvas.via(middle, y, "m1", metal, lower_pad=WIRE, upper_pad=WIRE)
+        taps.setdefault(net, {}).setdefault(index, set()).add(middle)
+
+    segments = {}
+    for net, (y, form, metal) in lines.items():
+        pieces = [(min(xs) - PAD["m2"] / 2, max(xs) + PAD["m2"] / 2) for _, xs in sorted(taps.get(net, {}).items())]
+        segments[net] = pieces
+        if form == "whole" and pieces:
+            canvas.hwire(metal, pieces[0][0], pieces[-1][1], y)
+            continue
+        for x0, x1 in pieces:
+            canvas.hwire(metal, x0, x1, y)
+        if form == "joined":
+            for (_, x1), (x0, _) in zip(pieces, pieces[1:]):
+                left, right = x1 - PAD["m2"] / 2, x0 + PAD["m2"] / 2
+                for at in (left, right):
+                    canvas.via(at, y, metal, "m3", lower_pad=WIRE, upper_pad=WIRE)
+                canvas.hwire("m3", left - END, right + END, y)
+    left = min(at for _, _, at in items) if items else starts[0][0]
+    right = max(at for _, _, at in items) if items else starts[-1][-1] + 0.81
     return {
-        "tracks": dict(top_tracks), "metals": top_metals,
-        "copy": copy_left, "left": tie_left, "right": tie_right, "vss_y": vss_track - 1.0,
+        "pads": {(side, net): at for side, net, at in pads},
+        "ties": [at for _, item, at in items if item == "tie"],
+        "segments": segments, "left": left, "right": right,
     }
 
 
@@ -377,16 +551,28 @@ def draw(devices, ports):
     deg_diode = next(d for d in pmos if d.drain == d.gate and d is not diode)
     deg_copy = next(d for d in pmos if d.gate == deg_diode.gate and d is not deg_diode)
     deg_sink = deg_diode.drain
-    mirror_prefixes = sorted({n.split(".")[0] for n, d in devices.items() if d.gate == copy_net and "." in n})
-    steering = {d.name: d for d in devices.values() if "." not in d.name and d.kind == "nmos"}
-    inverter_n = next(d for d in steering.values() if d.gate == dac_test and d.source == vss)
-    inverter_p = next(d for d in pmos if d.gate == dac_test)
+    inverter_n = next((d for d in devices.values() if "." not in d.name and d.kind == "nmos" and d.gate == dac_test
+                       and d.source == vss), None)
+    inverter_p = next((d for d in pmos if d.gate == dac_test), None)
+    if inverter_n is None or inverter_p is None or inverter_p.drain != inverter_n.drain:
+        raise SystemExit(f"the select inverter on {dac_test} is missing")
     test_b = inverter_n.drain
-    steer = {(d.gate, d.drain, d.source): d for d in steering.values() if d is not inverter_n}
+    diode_branch, branch_a, branch_b, run_gate, monitor_gate = composites(
+        devices, copy_net, vss, (tail_a, tail_b), idac_mon)
+    steering = {}
+    for prefix in sorted({n.split(".")[0] for n, d in devices.items() if "." in n and d.gate in (test_b, dac_test)}):
+        stack = chain(devices, prefix, stack_top(devices, prefix))
+        steering[stack[0].drain, stack[-1].source] = stack
+    wanted = [(copy_net, run_gate), (run_gate, vss), (copy_net, monitor_gate), (monitor_gate, vss)]
+    if sorted(steering) != sorted(wanted):
+        raise SystemExit(f"the test steering needs a switch stack from {copy_net} to each top gate line and one "
+                         "from each gate line to vss")
 
+    mirror_devices = [d for branch in (diode_branch, branch_a, branch_b)
+                      for stack in (branch.bottom, *branch.tops.values()) for d in stack]
     placed = {d.name for g in groups for d in g.levels} | {d.name for s in switch_stacks.values() for d in s}
-    placed |= {d.name for d in pmos} | set(steering)
-    placed |= {n for n in devices if n.split(".")[0] in mirror_prefixes}
+    placed |= {d.name for d in pmos} | {inverter_n.name} | {d.name for d in mirror_devices}
+    placed |= {d.name for stack in steering.values() for d in stack}
     if unplaced := sorted(set(devices) - placed):
         raise SystemExit(", ".join(unplaced) + " has no place in the floor plan")
 
@@ -479,58 +665,141 @@ def draw(devices, ports):
     land(canvas, deg_land, ends[deg_sink], "m4", tracks[deg_sink], "m2")
     column_right = rows[-1].right + 1.1
 
-    # output mirror on the right, its gates on the copy line
-    stacks = []
-    outputs = [d for n, d in devices.items() if n.split(".")[0] in mirror_prefixes]
-    heads = sorted({d.drain for d in outputs} - {d.source for d in outputs}, key=lambda net: (net != copy_net, net))
-    for head in heads:
-        levels, net = [], head
-        while net != vss:
-            found = [d for d in outputs if d.drain == net]
-            if len(found) != 1:
-                raise SystemExit(f"the output stack from {head} is no single series chain")
-            levels.append(found[0])
-            net = found[0].source
-        stacks.append((head, levels))
-    if [head for head, _ in stacks] != [copy_net, *sorted(heads[1:])] or len(stacks) != 3:
-        raise SystemExit("the output mirror needs a diode stack and two output stacks")
-    mirror_x = column_right + 2.0
-    mirror = draw_mirror(canvas, stacks, mirror_x, vss_low)
-    canvas.hwire("m2", mirror_row[0].left, mirror["copy"] + END, tracks[copy_net])
-    canvas.via(mirror["copy"], tracks[copy_net], "m1", "m2", upper_pad=WIRE)
-    canvas.hwire("m1", right - COLUMN_GAP / 2, mirror["left"], vss_low, 0.30)
-
-    # test steering and its inverter in one row above the array, between the replica sinks' drains
+    # mirror tops above the array: the run tops in the middle, over the replica sinks' drains, and the diode's
+    # top and the monitor tops in halves on either side, each gate line on bars of its own
     replica_a, replica_b = (next(group for group in edge if group.nets[0] == net) for net in (tail_a, tail_b))
     (bus_a, (drain_a,)), = vias[replica_a.name, 0].items()
     (bus_b, (drain_b,)), = vias[replica_b.name, 0].items()
-    tail_y = vss_high + TAIL_RISE
-    steer_y = tail_y + STEER_RISE
-    steer_x = bus_a - 0.85
-    out_a, out_b = stacks[1][0], stacks[2][0]
-    chain_devices = [steer[test_b, tail_a, out_a], steer[dac_test, idac_mon, out_a],
-                     steer[dac_test, idac_mon, out_b], steer[test_b, tail_b, out_b]]
-    cursor, steering_parts = steer_x, []
-    for index, device in enumerate(chain_devices):
-        part = make_mos(canvas, one(device), cursor, steer_y, drain_first=index in (0, 2))
-        steering_parts.append(part)
-        cursor = part.right + UNIT_GAP
-    joins = [bridge(canvas, steering_parts[i].columns[-1], steering_parts[i + 1].columns[0]) for i in range(3)]
-    inverter_nmos = make_mos(canvas, one(inverter_n), cursor + 0.7, steer_y)
+    tops = {
+        "diode": diode_branch.tops[copy_net], "run_a": branch_a.tops[tail_a], "run_b": branch_b.tops[tail_b],
+        "monitor_a": branch_a.tops[idac_mon], "monitor_b": branch_b.tops[idac_mon],
+    }
+    units = {key: counts(stack, stack[0].name.split(".")[0]) for key, stack in tops.items()}
+    if units["run_a"] != units["run_b"]:
+        raise SystemExit("the two run tops need one count, so that each tail's level fills half the run region")
+    levels = len(tops["run_a"])
+    monitor_half = interleave({"monitor_a": units["monitor_a"] // 2, "monitor_b": units["monitor_b"] // 2})
+    run_half = interleave({"run_a": units["run_a"] // 2, "run_b": units["run_b"] // 2})
+    diode_half = ["diode"] * (units["diode"] // 2)
+    near, far = ("run_a", "run_b") if bus_a < bus_b else ("run_b", "run_a")
+    above_tails = [far] * (units[far] // 2) + [near] * (units[near] // 2)
+    # the tail level keeps each tail's drains together, in one diffusion next to its replica sink's bus; the
+    # levels above it are in common centroid
+    regions = [
+        (monitor_gate, [monitor_half] * levels),
+        (copy_net, [diode_half] * levels),
+        (run_gate, [[near] * units[near], above_tails] + [run_half] * (levels - 2)),
+        (run_gate, [[far] * units[far], above_tails] + [run_half[::-1]] * (levels - 2)),
+        (copy_net, [diode_half] * levels),
+        (monitor_gate, [monitor_half[::-1]] * levels),
+    ]
+    edges = [["tie", ("pad", monitor_gate)], [("pad", copy_net)], [], [("pad", run_gate)], [],
+             [("pad", copy_net)], [("pad", monitor_gate), "tie"]]
+    _, items = block_positions(regions, edges, 0.0)
+    centre = next(at for side, item, at in items if side == 3)
+    tops_x = (bus_a + bus_b) / 2 - centre
+    ys = [vss_high + TOPS_RISE + LEVEL_PITCH * level for level in range(levels)]
+    last = ys[-1]
+    tail_y = ys[0] - 0.55
+    slots = {"run_a": 0, "run_b": 1, "monitor_a": 0, "monitor_b": 1, "diode": 2}
+    lines = {net: (tail_y, "pieces", "m2") for net in (tail_a, tail_b, idac_mon)}
+    for key, stack in tops.items():
+        for level, device in enumerate(stack[:-1]):
+            lines[device.source] = (ys[level + 1] - 0.55 - 0.5 * slots[key], "whole" if key.startswith("run") else
+                                    "joined", "m2")
+
+    # over the last row the inner nodes and then the gate lines, on Metal2 to Metal4 in turn, so that no two
+    # long lines of one metal run side by side
+    inner_nets = [branch_a.inner, diode_branch.inner, branch_b.inner]
+    over = [*inner_nets, copy_net, run_gate, monitor_gate, idac_mon]
+    above = {net: (last + 1.05 + 0.6 * index, ("m2", "m3", "m4")[index % 3]) for index, net in enumerate(over)}
+    lines.update({net: (above[net][0], "whole", above[net][1]) for net in inner_nets})
+    upper = draw_block(canvas, tops, regions, edges, tops_x, ys, lines, merged={(2, 0): "right", (3, 0): "left"})
+    strip_y = above[idac_mon][0] + 0.6
+
+    # tails: each from its replica sink's bus straight onto its top drains' track
+    for net, bus, drain in ((tail_a, bus_a, drain_a), (tail_b, bus_b, drain_b)):
+        (x0, x1), = upper["segments"][net]
+        canvas.hwire("m2", min(x0, bus - PAD["m2"] / 2), max(x1, bus + PAD["m2"] / 2), tail_y)
+        canvas.vwire("m3", bus, drain - END, tail_y + END)
+        canvas.via(bus, tail_y, "m2", "m3", lower_pad=WIRE, upper_pad=WIRE)
+        canvas.pin(net, "m3", db.DBox(bus - WIRE / 2, tail_y - WIRE / 2, bus + WIRE / 2, tail_y + WIRE / 2))
+
+    # ties at both ends and along the top; idac_mon rises on Metal1 just outside the ties, across the tracks
+    left_tie, right_tie = upper["ties"]
+    monitor_y, monitor_metal = above[idac_mon]
+    (_, left_end), (right_start, _) = upper["segments"][idac_mon]
+    for tie, rise, x0, x1 in ((left_tie, left_tie - 0.6, left_tie - 0.6, left_end),
+                              (right_tie, right_tie + 0.6, right_start, right_tie + 0.6)):
+        # the column stops short of the strip's contacts, and its diffusion alone runs on to join the strip
+        ptap_column(canvas, tie, ys[0] - 0.8, strip_y - 0.25)
+        canvas.rect("activ", tie - 0.15, strip_y - 0.3, tie + 0.15, strip_y)
+        canvas.rect("psd", tie - 0.25, strip_y - 0.3, tie + 0.25, strip_y)
+        canvas.vwire("m1", tie, strip_y - 0.3, strip_y, 0.30)
+        canvas.vwire("m1", tie, vss_high, ys[0] - 0.8, 0.30)
+        canvas.hwire("m2", x0 - END, x1 + END, tail_y)
+        canvas.vwire("m1", rise, tail_y - 0.15, monitor_y + 0.15, 0.16)
+        for y, metal in ((tail_y, "m2"), (monitor_y, monitor_metal)):
+            canvas.rect("m1", rise - WIRE / 2, y - 0.15, rise + WIRE / 2, y + 0.15)
+            canvas.via(rise, y, "m1", metal, lower_pad=WIRE, upper_pad=WIRE)
+    canvas.hwire(monitor_metal, left_tie - 0.6 - END, right_tie + 0.6 + END, monitor_y)
+    ptap(canvas, left_tie - 0.15, right_tie + 0.15, strip_y)
+    canvas.pin(idac_mon, monitor_metal, db.DBox(left_tie - 0.6 - WIRE / 2, monitor_y - WIRE / 2,
+                                                left_tie - 0.6 + WIRE / 2, monitor_y + WIRE / 2))
+    spines = {}
+    for (_, net), at in upper["pads"].items():
+        y, metal = above[net]
+        canvas.vwire("m1", at, last + 0.54, y + 0.15, 0.30)
+        canvas.via(at, y, "m1", metal, upper_pad=WIRE)
+        spines.setdefault(net, []).append(at)
+
+    # test steering right of the tops: vss, the run gate, copy, the monitor gate and vss again along one
+    # diffusion, then the select inverter
+    steer_x = right_tie + 2.0
+    steer_y = vss_high + STEER_RISE
+    sequence = [(steering[run_gate, vss], True), (steering[copy_net, run_gate], True),
+                (steering[copy_net, monitor_gate], False), (steering[monitor_gate, vss], False)]
+    cursor, groups_of_parts = steer_x, []
+    for stack, backwards in sequence:
+        parts = []
+        for device in (stack[::-1] if backwards else stack):
+            parts.append(make_mos(canvas, one(device), cursor, steer_y, drain_first=not backwards))
+            cursor = parts[-1].columns[1].x - (parts[-1].columns[0].x - parts[-1].left)
+        groups_of_parts.append(parts)
+    every_part = [part for parts in groups_of_parts for part in parts]
+    for part in every_part[1:]:
+        column = part.columns[0]
+        canvas.rect("m1", column.x - 0.15, column.y0 - 0.02, column.x + 0.15, column.y1 + 0.02)
+    high, low = steer_y + 0.75, steer_y - 0.45
+    top_pads, bottom_pads = [], []
+    for parts in groups_of_parts:
+        x0, x1 = parts[0].gates[0][0], parts[-1].gates[0][1]
+        middle = sum(parts[len(parts) // 2].gates[0]) / 2
+        if parts[0].gate_net == test_b:
+            canvas.rect("poly", x0, steer_y + 0.38, x1, steer_y + 0.90)
+            canvas.square("cont", middle, high, 0.16)
+            top_pads.append(middle)
+        elif parts[0].gate_net == dac_test:
+            canvas.rect("poly", x0, steer_y - 0.60, x1, steer_y - 0.08)
+            canvas.square("cont", middle, low, 0.16)
+            bottom_pads.append(middle)
+        else:
+            raise SystemExit(f"a test switch has its gate on {parts[0].gate_net}")
+    # the gate lines' strips rise on Metal1 across the inner nodes' tracks to their own lines
+    strips = {run_gate: groups_of_parts[1][0].columns[0], copy_net: groups_of_parts[2][0].columns[0],
+              monitor_gate: groups_of_parts[3][0].columns[0]}
+    for net, column in strips.items():
+        y, metal = above[net]
+        canvas.vwire("m1", column.x, column.y0, y + 0.15, 0.16)
+        canvas.rect("m1", column.x - WIRE / 2, y - 0.15, column.x + WIRE / 2, y + 0.15)
+        canvas.via(column.x, y, "m1", metal, lower_pad=WIRE, upper_pad=WIRE)
+        spines[net].append(column.x)
+
+    inverter_nmos = make_mos(canvas, one(inverter_n), every_part[-1].right + 1.0, steer_y)
     well_left = inverter_nmos.right + 0.41
     inverter_pmos = make_mos(canvas, one(inverter_p), well_left + 0.31, steer_y, drain_first=True)
     out_x, out_y = bridge(canvas, inverter_nmos.columns[-1], inverter_pmos.columns[0])
     canvas.rect("psd", inverter_pmos.left - 0.18, steer_y - 0.3, inverter_pmos.right + 0.18, inverter_pmos.top + 0.3)
-
-    high, low = steer_y + 0.75, steer_y - 0.45
-    top_pads, bottom_pads = [], []
-    for part in steering_parts:
-        if part.gate_net == test_b:
-            x0, x1 = gate_pad(canvas, part, "top", high)
-            top_pads.append((x0 + x1) / 2)
-        else:
-            x0, x1 = gate_pad(canvas, part, "bottom", low)
-            bottom_pads.append((x0 + x1) / 2)
     for part in (inverter_nmos, inverter_pmos):
         x0, x1 = gate_pad(canvas, part, "bottom", low)
         bottom_pads.append((x0 + x1) / 2)
@@ -541,53 +810,72 @@ def draw(devices, ports):
     canvas.via(out_x, out_y, "m1", "m2", upper_pad=WIRE)
     canvas.vwire("m2", out_x, out_y - END, high + END)
     canvas.hwire("m2", max(top_pads), out_x + END, high)
-    canvas.pin(dac_test, "m2", db.DBox(min(bottom_pads) - WIRE / 2, low - WIRE / 2, min(bottom_pads) + 0.3, low + WIRE / 2))
-    canvas.via(joins[1][0], joins[1][1], "m1", "m2")
-    canvas.pin(idac_mon, "m2", db.DBox(joins[1][0] - WIRE / 2, joins[1][1] - WIRE / 2,
-                                       joins[1][0] + WIRE / 2, joins[1][1] + WIRE / 2))
+    canvas.pin(dac_test, "m2", db.DBox(min(bottom_pads) - WIRE / 2, low - WIRE / 2, min(bottom_pads) + 0.3,
+                                       low + WIRE / 2))
 
-    # ties of the steering row: substrate above it, down to the array's vss line, well tie for the inverter's pmos
+    # ties of the steering row above its vss ends and its inverter, clear of the rising strips; the first
+    # down to the array's vss line
     tie_y = steer_y + 1.3
-    tie_left = steer_x - 1.2
-    ptap(canvas, tie_left, inverter_nmos.right + 0.1, tie_y)
-    run_column(canvas, inverter_nmos.columns[0], tie_y)
+    tie_left = steer_x - 0.9
+    first_vss, last_vss = every_part[0].columns[0], every_part[-1].columns[1]
+    ptap(canvas, tie_left, first_vss.x + 0.4, tie_y)
+    ptap(canvas, last_vss.x - 0.4, inverter_nmos.right + 0.1, tie_y)
+    for column in (first_vss, last_vss, inverter_nmos.columns[0]):
+        run_column(canvas, column, tie_y)
     canvas.vwire("m1", tie_left + 0.15, vss_high, tie_y, 0.30)
+    bridge_x = last_vss.x - 0.25
+    for at in (tie_left + 0.15, bridge_x):
+        canvas.via(at, tie_y, "m1", "m2", upper_pad=WIRE)
+    canvas.hwire("m2", tie_left + 0.15 - END, bridge_x + END, tie_y)
     ntap(canvas, inverter_pmos.left - 0.05, inverter_pmos.right + 0.05, tie_y)
     run_column(canvas, inverter_pmos.columns[-1], tie_y)
     canvas.rect("nwell", well_left, steer_y - 0.5, inverter_pmos.right + 0.31, tie_y + 0.45)
+    vdd_x = rows[0].left - 0.4
+    canvas.hwire("m1", inverter_pmos.right, vdd_x + 0.15, tie_y, 0.30)
+    land(canvas, vdd_x, tie_y, "m1", ntap_y, "m1")
 
-    # tails from the replica sinks up to the steering row
-    for bus, drain, (x, y) in ((bus_a, drain_a, (steering_parts[0].columns[0].x, steer_y + 0.15)),
-                               (bus_b, drain_b, (steering_parts[3].columns[-1].x, steer_y + 0.15))):
-        canvas.vwire("m3", bus, drain - END, tail_y + END)
-        canvas.via(bus, tail_y, "m3", "m4", lower_pad=WIRE, upper_pad=WIRE)
-        canvas.hwire("m4", min(bus, x) - END, max(bus, x) + END, tail_y)
-        land(canvas, x, tail_y, "m4", y, "m1")
-    for net, bus in ((tail_a, bus_a), (tail_b, bus_b)):
-        canvas.pin(net, "m4", db.DBox(bus - WIRE / 2, tail_y - WIRE / 2, bus + WIRE / 2, tail_y + WIRE / 2))
-
-    # output lines east to the mirror's top tracks, far apart; vdd between them
-    out_low = tie_y + OUT_RISE
-    heights = {out_a: out_low, out_b: out_low + OUT_APART}
-    for index, ((net, _), (x, y)) in enumerate(zip(stacks[1:], (joins[0], joins[2]))):
-        line_y, track_y = heights[net], mirror["tracks"][net]
-        drop = mirror["left"] + 1.5 + 4.0 * index
-        land(canvas, x, y, "m1", line_y, "m4")
-        canvas.hwire("m4", x - END, drop + END, line_y)
-        metal = mirror["metals"][net]
-        land(canvas, drop, line_y, "m4", track_y, metal)
-        canvas.hwire(metal, mirror["left"] + 1.0, drop + END, track_y)
-    vdd_y = out_low + OUT_APART / 2
-    vdd_x = inverter_pmos.columns[-1].x + 0.6
-    vdd_drop = rows[-1].right + 0.5
-    canvas.hwire("m1", inverter_pmos.columns[-1].x, vdd_x + 0.15, tie_y, 0.30)
-    land(canvas, vdd_x, tie_y, "m1", vdd_y, "m2")
-    canvas.hwire("m2", vdd_x - END, vdd_drop + END, vdd_y)
-    land(canvas, vdd_drop, vdd_y, "m2", ntap_y, "m1")
+    # mirror bottoms on the right, their top row level with the tops' last one, so that the inner nodes
+    # run straight across
+    bottoms = {"diode": diode_branch.bottom, "a": branch_a.bottom, "b": branch_b.bottom}
+    half = interleave({key: counts(stack, stack[0].name.split(".")[0]) // 2 for key, stack in bottoms.items()})
+    depth = len(bottoms["a"])
+    mirror_x = column_right + 2.0
+    bottom_ys = [last - LEVEL_PITCH * level for level in range(depth)]
+    vss_track = bottom_ys[-1] - 0.55
+    lines = {net: (above[net][0], "whole", above[net][1]) for net in inner_nets}
+    lines[vss] = (vss_track, "whole", "m2")
+    for index, (key, stack) in enumerate(bottoms.items()):
+        for level, device in enumerate(stack[:-1]):
+            lines[device.source] = (bottom_ys[level] - 0.55 - 0.5 * index, "whole", "m2")
+    lower = draw_block(canvas, bottoms, [(copy_net, [half] * depth), (copy_net, [half[::-1]] * depth)],
+                       [["tie", ("pad", copy_net)], ["tie"], [("pad", copy_net), "tie"]],
+                       mirror_x, bottom_ys, lines)
+    for tie in lower["ties"]:
+        ptap_column(canvas, tie, vss_track - 1.0, above[inner_nets[-1]][0])
+        canvas.via(tie, vss_track, "m1", "m2", lower_pad=0.30, upper_pad=WIRE)
+    canvas.hwire("m2", lower["left"] - END, lower["right"] + END, vss_track)
+    canvas.hwire("m1", right - COLUMN_GAP / 2, lower["left"] + 0.15, vss_low, 0.30)
+    canvas.vwire("m1", lower["left"], vss_low, vss_track - 1.0, 0.30)
+    copy_left, copy_right = lower["pads"][0, copy_net], lower["pads"][2, copy_net]
+    join_y = bottom_ys[-1] + 0.54
+    for at in (copy_left, copy_right):
+        canvas.via(at, join_y, "m1", "m3", upper_pad=WIRE)
+    canvas.hwire("m3", copy_left - END, copy_right + END, join_y)
+    copy_y, copy_metal = above[copy_net]
+    canvas.vwire("m1", copy_left, last + 0.54, copy_y + 0.15, 0.30)
+    canvas.via(copy_left, copy_y, "m1", copy_metal, upper_pad=WIRE)
+    spines[copy_net].append(copy_left)
+    for net in inner_nets:
+        y, metal = above[net]
+        canvas.hwire(metal, upper["segments"][net][-1][1] - END, lower["segments"][net][0][0] + END, y)
+    canvas.hwire("m2", mirror_row[0].left, copy_left + END, tracks[copy_net])
+    canvas.via(copy_left, tracks[copy_net], "m1", "m2", upper_pad=WIRE)
+    for net, xs in spines.items():
+        y, metal = above[net]
+        canvas.hwire(metal, min(xs) - END, max(xs) + END, y)
 
     canvas.write_pins(ports)
     return canvas
-
 
 if __name__ == "__main__":
     main(TOP, SCHEMATICS, OUTPUT, draw, paths=True)
