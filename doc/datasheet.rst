@@ -530,9 +530,9 @@ bench of the leaf alone.
      - 61 fF
      - signoff/csa_core.toml
    * - dac8
-     - 17,803 um2
+     - 18,830 um2
      - code 20 less code 0, 20.7 to 21.1 nA
-     - 2,937 fF
+     - 2,979 fF
      - signoff/dac8.toml
    * - pmos_sf
      - 69 um2
@@ -543,10 +543,12 @@ bench of the leaf alone.
 In csa_core the pair MK1 and MK2 and the mirror MD and MC are each in common
 centroid. In dac8 the bit units, the two degeneration units and the two
 replica-sink units share one array with each bit group in common centroid
-about its centre and a ring of dummy units, the two output stacks are
-interleaved with their diode stack, and the PMOS diode and copy are ABBA. The
-follower of pmos_sf sits in its own n-well tied to out. dac8 is simulated as
-Magic's netlist with its exactly parallel devices merged into 142 instances.
+about its centre and a ring of dummy units. The bottoms of the two output
+composites are interleaved with the diode's bottom in common centroid, and so
+are the tops, level by level, apart from the two levels next to the tails. The
+PMOS diode and copy are ABBA. The follower of pmos_sf sits in its own n-well
+tied to out. dac8 is simulated as Magic's netlist with its exactly parallel
+devices merged into 164 instances.
 
 .. figure:: plots/csa_core_layout.png
 
@@ -554,8 +556,8 @@ Magic's netlist with its exactly parallel devices merged into 142 instances.
 
 .. figure:: plots/dac8_layout.png
 
-   The drawn dac8, the unit array on the left and the output mirror on the
-   right.
+   The drawn dac8, the unit array on the left with the mirror tops and the
+   test steering above it, and the mirror bottoms on the right.
 
 .. figure:: plots/pmos_sf_layout.png
 

@@ -410,6 +410,33 @@ must sit beside the replica sinks to bring the sum down, which needs the
 mirror moved or the unit columns turned. Every row is still met, and the
 case stands in signoff/pending as ``review-dac8-tail-wiring``.
 
+The self-cascoded mirror now lets the run tops sit there. The tops stand over
+the unit array, the run tops in the middle above the replica sinks'
+buses, each tail's drains in one diffusion, and the bottoms stay on the right.
+The test steering switches the tops' gates, so no switch sits on a tail. The
+inner nodes carry most of the mirror's wiring, since they run about 190 um
+from the tops to the bottoms. Magic's extraction gives these sums of the
+capacitors on each net.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - Wiring
+   * - tail_a, tail_b
+     - 2.0 fF, 2.1 fF
+   * - oa_x, ob_x, nd_x
+     - 30 fF, 32 fF, 33 fF
+   * - idac_mon
+     - 19 fF
+   * - run_gate, mon_gate
+     - 35 fF, 42 fF
+   * - copy
+     - 238 fF
+
+The channel's pulse has not been run again on this drawing, so the return
+times above are those of the earlier floor plan.
+
 Mirror well tie beyond the latch-up distance
 --------------------------------------------
 

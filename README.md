@@ -72,11 +72,11 @@ and a bench of the leaf alone):
 | leaf | configuration | function row | result (extracted) | area | wiring |
 |---|---|---|---|---|---|
 | csa_core | signoff/csa_core.toml | 1000 electrons return within 1000 ns | 192 ns at ff_hot | 954 um2 | 61 fF |
-| dac8 | signoff/dac8.toml | code 20 less code 0, 15 to 25 nA | 20.7 to 21.1 nA | 17,803 um2 | 2,937 fF |
+| dac8 | signoff/dac8.toml | code 20 less code 0, 15 to 25 nA | 20.7 to 21.1 nA | 18,830 um2 | 2,979 fF |
 | pmos_sf | signoff/pmos_sf.toml | gain at 1 MHz, at least 0.9 | 0.991 at ss_cold | 69.4 um2 | 4.2 fF |
 
-Magic's extraction of dac8 holds 2,529 devices, 558 of them shorted dummies,
-which the merge turns into 142 instances with every capacitor kept.
+Magic's extraction of dac8 holds 2,681 devices, 562 of them shorted dummies,
+which the merge turns into 164 instances with every capacitor kept.
 
 At code 255 the pulse bench reads the rest point of the tails. They sit at 104,
 56 and 165 mV at tt, ss_cold and ff_hot, and the DAC sinks 250, 216 and 265 nA
