@@ -583,7 +583,7 @@ def draw(devices, ports):
     for bit in range(len(bits)):
         group = by_drain[switch_stacks[bit][-1].source]
         drains[group.name] = 1 + SWITCH_PITCH * bit
-    # the replica sinks in the last row reach the steering row above the array directly
+    # the replica sinks in the last row reach the mirror tops above the array directly
     late = [group for group in groups if group.name not in drains and group.count > 1]
     edge = [group for group in groups if group.name not in drains and group.count == 1]
     for offset, group in enumerate(late):
@@ -683,8 +683,8 @@ def draw(devices, ports):
     diode_half = ["diode"] * (units["diode"] // 2)
     near, far = ("run_a", "run_b") if bus_a < bus_b else ("run_b", "run_a")
     above_tails = [far] * (units[far] // 2) + [near] * (units[near] // 2)
-    # the tail level keeps each tail's drains together, in one diffusion next to its replica sink's bus; the
-    # levels above it are in common centroid
+    # the tail level keeps each tail's drains together, in one diffusion next to its replica sink's bus, with
+    # the same stack's next level above it; the levels above those are in common centroid
     regions = [
         (monitor_gate, [monitor_half] * levels),
         (copy_net, [diode_half] * levels),
