@@ -11,19 +11,21 @@ XMK1 in vref_k tail_a vss sg13_lv_nmos w=4u l=4u
 XMK2 md fb tail_b vss sg13_lv_nmos w=4u l=4u
 
 * degeneration between the tails
-* MR carries no rest current; its gate sits one replica Vgs above the tails, so at Vds = 0 it
-* conducts 23 times the 1 nA of each replica over UT, near 1.1 MOhm, and holds the pair's
-* transconductance under about 0.7 uS at high codes where the loop would otherwise ring
+* MR carries no rest current; its gate sits one replica Vgs above the tails, and its channel at
+* Vds = 0 holds the pair's transconductance down at high codes where the loop would otherwise ring
+* the replicas are long, so their threshold sits below MR's short-channel one; MR is then weakest
+* at ss and cold, where the code-255 margin is least, and strongest at ff_hot, where its drop adds
+* to the baseline shift
 XMR tail_a deg_bias tail_b vss sg13_lv_nmos w=3.5u l=0.5u
-XMRA deg_bias deg_bias tail_a vss sg13_lv_nmos w=0.15u l=1u
-XMRB deg_bias deg_bias tail_b vss sg13_lv_nmos w=0.15u l=1u
+XMRA deg_bias deg_bias tail_a vss sg13_lv_nmos w=0.15u l=2.0u
+XMRB deg_bias deg_bias tail_b vss sg13_lv_nmos w=0.15u l=2.0u
 
-* lead capacitors, 6.3 fF and 18.9 fF
+* lead capacitors, 6.3 fF and 24.6 fF, set by pulse runs on the extracted leaves
 * each moves its tail with fb about as far as it moves at low frequency at code 20, so the
-* tail capacitance of about 13 fF on each side does not delay the pair and ring with Cf; the
-* extra lead on tail_b also takes back charge that would reach Ch and return as undershoot
-XCLA fb tail_a cap_cmim w=2u l=2u
-XCLB fb tail_b cap_cmim w=3.5u l=3.5u
+* tail capacitance does not delay the pair and ring with Cf; the extra lead on tail_b also takes
+* back charge that would reach Ch and return as undershoot
+XCLA fb tail_a cap_cmim w=2.0u l=2.0u
+XCLB fb tail_b cap_cmim w=4.0u l=4.0u
 
 * diode and compensation copy, one to one
 * long, narrow and near strong inversion: the low gm keeps the charge a pulse leaves on Ch from

@@ -15,6 +15,7 @@ from command import BenchError, environment, print_figures, run_ngspice  # noqa:
 CHANNEL = ROOT / "cells" / "livenc_channel.spice"
 FIXTURE = ROOT / "benches" / "lib" / "fixture.spice"
 SENSOR = ROOT / "benches" / "lib" / "cdznte.spice"
+REST = ROOT / "benches" / "lib" / "rest.spice"
 
 CDET = 30e-15
 LEAKAGE = 1e-9
@@ -74,6 +75,7 @@ def channel_deck(header, netlist, code=20, electrons=ELECTRONS):
         f".include {SENSOR}",
         "xdut in out vref_k iref dac0 dac1 dac2 dac3 dac4 dac5 dac6 dac7 trim0 trim1 trim2 trim3 trim4",
         "+ dac_test idac_mon vdd 0 livenc_channel",
+        f".include {REST}",
         f"xsensor in cdznte cdet={CDET} ileak={LEAKAGE} qe={int(electrons)} t0={T0}",
         ".save v(out) v(in) v(xdut.amp_out) v(xdut.tail_a) v(xdut.tail_b) v(xdut.deg_bias)",
         ".control",

@@ -7,6 +7,7 @@ livenc follower and load cascode headroom
 .param cdet=30f electrons=4000
 xdut in out vref_k iref dac0 dac1 dac2 dac3 dac4 dac5 dac6 dac7 trim0 trim1 trim2 trim3 trim4
 + dac_test idac_mon vdd 0 livenc_channel
+.include $ROOT/benches/lib/rest.spice
 xsensor in cdznte cdet={cdet} ileak=1n qe={electrons} t0=1u
 
 .save v(out) v(xdut.amp_out) v(xdut.xcore.xamp.p1) v(vdd)
