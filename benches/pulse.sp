@@ -17,6 +17,10 @@ wrdata pulse.txt v(out) v(in) v(xdut.tail_a) v(xdut.tail_b)
 * rest points at code 20 and at full code
 * the DAC's current is read at idac_mon held at the tails' rest voltage, since a drawn dac8 has no
 * device names to probe; a vector dies with its plot, so readings cross resets in variables
+* both codes are set here, so that a run at another code still reads them; in test mode at low codes
+* the tails carry almost no current and the operating point does not converge
+alterparam code=20
+reset
 op
 let tail_mean = (v(xdut.tail_a) + v(xdut.tail_b)) / 2
 set tail_text = "$&tail_mean"
