@@ -2,7 +2,7 @@ VENV := build/venv
 PYTHON := $(VENV)/bin/python3
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 CONFIG := signoff/livenc.toml
-BENCHES := pulse noise leakage linearity power stability stability_high_code startup trim
+BENCHES := pulse rest noise leakage linearity power stability stability_high_code startup trim
 
 .PHONY: setup typical pulse-plot test signoff timing crossings clean
 

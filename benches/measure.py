@@ -279,6 +279,13 @@ def full_code_rest(path, code=255, reference_code=20):
     }
 
 
+def rest_points(path):
+    """full_code_rest, with the tails' mean rest at code 20 in mV beside it."""
+    figures = {"tail_20_mv": read_values(path, ["tail_20_v"])["tail_20_v"] * 1e3}
+    figures.update(full_code_rest(path))
+    return figures
+
+
 def code_range(codes, currents, limit_pct=5.0, reference_code=20):
     """Codes around the reference over which the DAC's tail current stays within limit_pct of
     the code times the LSB that the reference code shows, and the worst deviation in % there."""
@@ -502,8 +509,6 @@ def _run_pulse(args):
     t, vectors = _vectors(args.file, (1, 3, 4))
     vin, tail = (vectors[1], vectors[2:]) if len(vectors) > 1 else (None, None)
     figures = pulse(t, vectors[0], args.t0, vin, tail, window=args.window, band=args.band)
-    if args.full_code:
-        figures.update(full_code_rest(resolve_path(args.full_code)))
     return figures
 
 
@@ -560,6 +565,10 @@ def _run_supply_step(args):
     return supply_step(t, vectors[0], args.step_at, band=args.band, window=args.window)
 
 
+def _run_rest(args):
+    return rest_points(resolve_path(args.file))
+
+
 def _run_enc(args):
     t, vectors = _vectors(args.pulse_file, (1, 3, 4))
     gain = pulse_gain(t, vectors[0], args.t0, window=args.window)
@@ -590,7 +599,6 @@ def _parser():
 
     command = commands.add_parser("pulse", help="out [in tail_a [tail_b]] of a pulse run")
     command.add_argument("file")
-    command.add_argument("--full-code", help="rest point at full code: tail_low_v and tail_current_a")
     command.add_argument("--t0", type=number, required=True, help="injection start, s")
     command.add_argument("--window", type=number, default=20e-9, help="baseline window before t0, s")
     command.add_argument("--band", type=number, default=1e-3, help="return band, V")
@@ -621,6 +629,10 @@ def _parser():
     command.add_argument("--band", type=number, default=5e-3)
     command.add_argument("--window", type=number, default=1e-6)
     command.set_defaults(run=_run_startup)
+
+    command = commands.add_parser("rest", help="rest points at code 20 and full code")
+    command.add_argument("file")
+    command.set_defaults(run=_run_rest)
 
     command = commands.add_parser("supply-step", help="out around a step of the supply")
     command.add_argument("file")

@@ -8,44 +8,10 @@ xdut in out vref_k iref dac0 dac1 dac2 dac3 dac4 dac5 dac6 dac7 trim0 trim1 trim
 .include $ROOT/benches/lib/rest.spice
 xsensor in cdznte cdet={cdet} ileak=1n qe=1000 t0=1u
 
-.save v(out) v(in) v(xdut.tail_a) v(xdut.tail_b) i(vmon)
+.save v(out) v(in) v(xdut.tail_a) v(xdut.tail_b)
 .control
 set num_threads=1
 tran 0.2n 2.5u 0 1n
 wrdata pulse.txt v(out) v(in) v(xdut.tail_a) v(xdut.tail_b)
-
-* rest points at code 20 and at full code
-* the DAC's current is read at idac_mon held at the tails' rest voltage, since a drawn dac8 has no
-* device names to probe; a vector dies with its plot, so readings cross resets in variables
-* both codes are set here, so that a run at another code still reads them; in test mode at low codes
-* the tails carry almost no current and the operating point does not converge
-alterparam code=20
-reset
-op
-let tail_mean = (v(xdut.tail_a) + v(xdut.tail_b)) / 2
-set tail_text = "$&tail_mean"
-alterparam dac_test=1
-alterparam vmon=$tail_text
-reset
-op
-let current_20 = -i(vmon)
-set current_20_text = "$&current_20"
-
-alterparam dac_test=0
-alterparam code=255
-reset
-op
-let tail_low = min(v(xdut.tail_a), v(xdut.tail_b))
-let tail_mean = (v(xdut.tail_a) + v(xdut.tail_b)) / 2
-set tail_low_text = "$&tail_low"
-set tail_text = "$&tail_mean"
-alterparam dac_test=1
-alterparam vmon=$tail_text
-reset
-op
-let current_255 = -i(vmon)
-echo "tail_low_v = $tail_low_text" > full_code.txt
-echo "tail_current_a = $&current_255" >> full_code.txt
-echo "tail_current_20_a = $current_20_text" >> full_code.txt
 .endc
 .end

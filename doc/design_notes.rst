@@ -410,10 +410,11 @@ must sit beside the replica sinks to bring the sum down, which needs the
 mirror moved or the unit columns turned. Every row is still met, and the
 case stands in signoff/pending as ``review-dac8-tail-wiring``.
 
-The self-cascoded mirror now lets the run tops sit there. The tops stand over
-the unit array, the run tops in the middle above the replica sinks'
-buses, each tail's drains in one diffusion, and the bottoms stay on the right.
-The test steering switches the tops' gates, so no switch sits on a tail. The
+Each output of the DAC is now a self-cascoded composite (see the next note),
+so the steering switches are gone from the tails and the bottom stacks and
+their wiring hang below an inner node that barely moves. The tops stand over
+the unit array, the run tops in the middle above the replica sinks' buses,
+each tail's drains in one diffusion, and the bottoms stay on the right. The
 inner nodes carry most of the mirror's wiring, since they run about 190 um
 from the tops to the bottoms. Magic's extraction gives these sums of the
 capacitors on each net.
@@ -434,8 +435,80 @@ capacitors on each net.
    * - copy
      - 238 fF
 
-The channel's pulse has not been run again on this drawing, so the return
-times above are those of the earlier floor plan.
+With this drawing and the lead capacitors sized again (below), the channel
+returns in 116 to 207 ns with 0.31 to 0.73 mV of undershoot at tt, ss_cold,
+ff_hot and ss_passives_bcs (``signoff sim signoff/livenc.toml pulse --samples
+0``, extracted).
+
+DAC outputs out of saturation at code 255
+-----------------------------------------
+
+At code 255 the tails rested at 56, 104 and 165 mV (ss_cold, tt, ff_hot) and
+got 16.6, 6.0 and 4.7 % less than 255 / 20 of their code-20 current. The
+output stacks need about 4 UT across them, and the tail sits at vref_k less
+the pair's Vgs, which grows by n UT ln(Ip) with the code. Their drains also
+fell with the code while the diode's rose. A separate cascode above each stack
+would need about 8 UT, more than MK1's headroom at ff_hot allows.
+
+Each branch of the NMOS mirror is now a self-cascoded composite on the copy
+line: 18 short devices below an inner node and 6 above it with the same
+count, so the top has three times the bottom's W/L and the inner node rests
+near UT ln 4 (38 to 56 mV over corners and codes). The diode is built the same
+way, so its bottom works at the outputs' drain voltage. Test mode passes the
+copy line to the gates of a second pair of tops on the same inner nodes, which
+drive idac_mon, and holds the run tops' gates at vss. vref_k went from 0.29 to
+0.35 V, which lifts the tails by 60 mV. At code 255 the tails now rest at 104,
+155 and 216 mV, and the current is 4.1, 2.8 and 3.3 % below 255 / 20 of the
+code-20 current (tail_full_code). With dac8 alone at fixed voltages the ratio
+is already 1.4 to 2.7 % low, so about half of what is left is not compliance.
+The off tops leak 0.09 nA into idac_mon at ff_hot in normal mode and 0.01 nA
+into the tails in test mode (``off_tops`` in benches/records/livenc_records.toml).
+
+Lifted tails take the code-255 margin
+-------------------------------------
+
+With the composite outputs and vref_k at 0.35 V the margin at code 255 and
+30 fF fell to 44.7 deg at ss_cold and 32.5 deg at the ss crossing of the
+passives (``stability_high_code``, dac8 as its schematic). At vref_k of 0.29 V
+the same circuit gave 56.7 deg at ss_cold. The tails had been too low for the
+DAC, and its outputs in their linear region gave less current and a lower
+pair transconductance at code 255. The bcs capacitors and the 1.26 V supply of
+the crossing each took about 5.5 deg more.
+
+Changing the lead capacitors moved the margin by under 3 deg. A narrower MR
+helps at once but raises the baseline shift at ff_hot: 3 um gave 49.4 deg at
+ss_cold, 38.1 deg at the crossing and 28.2 mV, and 2.5 um gave 53.9 deg and
+31.0 mV. A longer MR (7u/1u) went the wrong way, 20.8 deg at ss_cold, since the
+long-channel threshold is lower. The replicas that set deg_bias were then made
+longer than MR instead. Their threshold now sits below MR's, and the gap is
+largest at ss and cold, where MR is weakest exactly where the margin is least.
+With replicas of 0.15u/2u and MR at 3.5u/0.5u the margin at code 255 and 30 fF
+is 49.5 deg at the crossing and 55.0 deg at ss_cold on the extracted leaves,
+and the baseline shift at ff_hot is 26.9 mV (``signoff sim
+signoff/livenc.toml stability_high_code leakage``).
+
+Lead capacitors on the shielded tails
+-------------------------------------
+
+With the tails shielded the lead capacitors of 6.3 and 18.9 fF were sized for a
+tail that no longer carries the DAC's wiring. Smaller leads let the pulse ring
+(1.5 and 3.0 um squares: 1.5 mV of undershoot and 370 ns at ff_hot, dac8 as its
+schematic), and larger ones cost gain (2.5 and 4 um: 0.6 to 0.9 mV less). On the
+extracted leaves 2.0 and 4.0 um squares (6.3 and 24.6 fF) keep the undershoot
+at 0.73 mV at ff_hot and the gain at 19.45 mV at ss_cold.
+
+Operating point missed at ss_cold
+---------------------------------
+
+With the lead capacitor on tail_a at 2.3 um the pulse run at ss_cold gave no
+pulse. ngspice's operating point had failed through gmin and source stepping,
+and its transient fallback left tail_b near 0.97 V and the output on the rail
+for the whole record. benches/lib/rest.spice now gives nodesets for the tails,
+amp_out and in, which every deck of the whole channel includes, and the same
+run then finds the rest point. The pulse bench's test-mode operating point at
+code 5 also failed, since the tails then carry almost no current, so the bench
+now reads the code-20 and code-255 rest points at those codes whatever the
+run's code.
 
 Mirror well tie beyond the latch-up distance
 --------------------------------------------

@@ -8,8 +8,11 @@ was then reviewed from its netlists, benches and waveforms (cases L1 to L5),
 the plan for the drawn core from the changed plan and the circuit (cases
 P1 to P5), the drawn core and the model from their runs (cases V1 to V4), and
 the plan for the other leaves, the modes and the macro (cases B1 to B8, of
-which B1, B2 and B6 concern the leaves drawn so far). The table keeps each case that held, its severity, the change
-made and the test or run that covers it.
+which B1, B2 and B6 concern the leaves drawn so far), the drawn DAC and
+follower from their runs (cases W1 to W7), and the plan for the tails (cases
+T1 to T3, of which T3 belongs to the low-gain range and is not built yet). The
+table keeps each case that held, its severity, the change made and the test
+or run that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -235,11 +238,8 @@ made and the test or run that covers it.
      - minor
      - stability_high_code gave 43.6 deg at the ss crossing of the passives
        (res and cap bcs, 1.26 V, 0 C), code 255, 30 fF.
-     - Not mended. The margin there rises with the degeneration, which
-       raises the baseline shift at ff_hot toward its 30 mV limit. The case
-       stands in signoff/pending as ``review-stability-crossing`` with its
-       figure.
-     - ``make crossings``.
+     - Mended with W3. The crossing is a corner of signoff/livenc.toml.
+     - stability_high_code at ss_passives_bcs, and ``make crossings``.
    * - V3
      - minor
      - The datasheet gave no gain, peaking, return or margin beyond 30 fF,
@@ -286,3 +286,80 @@ made and the test or run that covers it.
      - dac8_function reads code 20 less code 0, with a bench reference unit
        whose drain is held at 0.2 V.
      - dac8_function in ``signoff run signoff/dac8.toml``.
+   * - W1
+     - serious
+     - On the drawn dac8 the 1000-electron pulse at code 20 undershot by 2.2
+       to 3.3 mV and returned in 340 to 521 ns. The steering switches sat
+       between each tail and its output stack in their linear region, so
+       15 to 17 fF of drawn wiring behind them joined the tails.
+     - Each DAC output is a self-cascoded composite whose top sits at the
+       tail and shields the stack and its wiring. Test mode switches the
+       tops' gates, so no switch sits on a tail. The lead capacitors are
+       6.3 and 24.6 fF, sized on the extracted leaves.
+     - Rows undershoot (at most 1 mV) and return_fast (at most 250 ns) of
+       signoff/livenc.toml at every corner, extracted.
+   * - W2
+     - serious
+     - At code 255 the tails rested at 56, 104 and 165 mV and got 16.6, 6.0
+       and 4.7 % less than 255 / 20 of the code-20 current, so only codes 10
+       to 80 were rated.
+     - The composite is a current source from about 5 UT, and vref_k went
+       from 0.29 to 0.35 V, which lifts the tails by 60 mV.
+     - Row tail_full_code (-5 to +5 %) at every corner, row in_tail at codes
+       5 and 20, and the code range of ``make records`` in the datasheet.
+   * - W3
+     - serious
+     - The ss crossing of the passives gave 39.8 deg at code 255 and 30 fF.
+       With the lifted tails the DAC gives its full current there, and the
+       margin fell to 32.5 deg.
+     - The degeneration replicas are 0.15u/2u against MR's 0.5u, so MR is
+       weakest at ss and cold, where the margin is least, while the baseline
+       shift at ff_hot stays under 27 mV.
+     - stability_high_code at the corner ss_passives_bcs of
+       signoff/livenc.toml, where every row without a corner list also runs,
+       and ``make crossings``.
+   * - W4
+     - minor
+     - ENC on the extracted leaves was 121.9 e at tt and 133.0 e at ff_hot.
+     - Not addressed here. It is carried by the redrawn core's ENC target.
+     - The enc row and ``make noise-breakdown``.
+   * - W5
+     - minor
+     - dac8 takes 17,803 um2, 18.7 times csa_core, which limits the pixel
+       pitch.
+     - The datasheet gives each leaf's area and the channel's total against
+       common pixel pitches.
+     - The area rows of each leaf's configuration.
+   * - W6
+     - minor
+     - A 10 mV supply step and the start-up of an unbonded input were not
+       stated.
+     - Both are recorded in the datasheet.
+     - The supply_step and startup_unbonded benches of
+       benches/records/livenc_records.toml.
+   * - W7
+     - minor
+     - ``make typical`` rewrote doc/plots/pulse_tt.png, a committed file, and
+       a pending row quoted figures of another run.
+     - ``make typical`` writes build/plots/pulse_tt.png, and
+       ``make pulse-plot`` refreshes the committed picture. Pending rows
+       quote the runs named in them.
+     - ``git status`` after ``make typical`` on a clean clone.
+   * - T1
+     - serious
+     - A cascode of its own above each output stack needs about 8 UT, a lift
+       of the tails by 132 mV at ss_cold, while MK1 allows at most 116 mV at
+       ff_hot.
+     - The self-cascoded composite needs about 5 UT, so a lift of 60 mV
+       suffices. The follower's and M4's headroom is kept at 4,000
+       electrons and at the output swing of 25,000 electrons in the low-gain
+       range.
+     - Rows tail_full_code and in_tail at every corner, and the headroom
+       bench of benches/records/livenc_records.toml at ss_cold.
+   * - T2
+     - serious
+     - At code 255 the output stacks' drains fell with the code while the
+       diode's rose, which added to the compliance loss.
+     - The diode is the same composite, so its bottom stack works at the
+       outputs' drain voltage.
+     - Row tail_full_code at every corner.

@@ -588,6 +588,30 @@ def test_complex_wrdata_reads_real_and_imaginary(tmp_path):
     assert second[0] == pytest.approx(4.0e-6 + 5.0e-15j)
 
 
+def test_rest_points_known_answer(tmp_path):
+    path = write_values(tmp_path / "full.txt", "tail_low_v = 0.104\ntail_current_a = 252n\n"
+                        "tail_current_20_a = 20.5n\ntail_20_v = 0.1705\n")
+    result = measure.rest_points(path)
+    assert result["tail_20_mv"] == pytest.approx(170.5)
+    assert result["tail_255_mv"] == pytest.approx(104)
+    assert result["tail_255_deviation_pct"] == pytest.approx(252 / (20.5 * 255 / 20) * 100 - 100)
+
+
+def test_rest_points_needs_the_code_20_rest(tmp_path):
+    path = write_values(tmp_path / "full.txt", "tail_low_v = 0.1\ntail_current_a = 2e-7\ntail_current_20_a = 2e-8\n")
+    with pytest.raises(MeasureError, match="tail_20_v"):
+        measure.rest_points(path)
+
+
+def test_cli_rest(tmp_path):
+    path = write_values(tmp_path / "full.txt", "tail_low_v = 0.1\ntail_current_a = 280n\n"
+                        "tail_current_20_a = 20n\ntail_20_v = 0.2\n")
+    result = run_cli("rest", path)
+    assert result.returncode == 0, result.stderr
+    assert figures(result.stdout)["tail_255_deviation_pct"] == pytest.approx(280 / 255 * 100 - 100)
+    assert run_cli("rest", tmp_path / "absent.txt").returncode != 0
+
+
 def test_complex_wrdata_refuses_real_pairs(tmp_path):
     path = tmp_path / "ac.txt"
     path.write_text(" 1.0e+01 2.0e-09 1.0e+01 4.0e-06\n 1.0e+02 2.5e-09 1.0e+02 4.5e-06\n")
