@@ -9,6 +9,9 @@ xdac dac0 dac1 dac2 dac3 dac4 dac5 dac6 dac7 dac_test vbn_dac tail_a tail_b deg_
 + vdd 0 dac8
 xwires in amp_out tail_a tail_b deg_bias vbp vcp vcn vbp_sf vbn_dac out 0 channel_wires
 
+* rest guesses, as benches/lib/rest.spice gives them for the whole channel
+.nodeset v(tail_a)=0.2 v(tail_b)=0.2 v(amp_out)=0.35 v(in)=0.6
+
 vprobe fb amp_out dc 0 ac 1
 iprobe 0 amp_out dc 0 ac 0
 
