@@ -10,8 +10,11 @@ xsensor in cdznte cdet=30f ileak=1n qe=0 t0=1u
 .control
 set num_threads=1
 echo "" > tail_code.txt
-* the DAC's current at each code is read at idac_mon held at the tails' rest voltage
-foreach value 1 2 5 10 20 40 60 80 100 120 140 160 180 200 220 240 255
+* the DAC's current at each code is read at idac_mon held at the tails' rest voltage; test mode
+* is reached by a sweep of dac_test from the rest point, since an operating point found afresh in
+* test mode, with the tails carrying almost nothing, often fails to converge
+* code 1 is left out: its 1 nA does not exceed the sensor's leakage, so the channel has no rest point
+foreach value 2 5 10 20 40 60 80 100 120 140 160 180 200 220 240 255
   alterparam code=$value
   alterparam dac_test=0
   reset
@@ -20,11 +23,11 @@ foreach value 1 2 5 10 20 40 60 80 100 120 140 160 180 200 220 240 255
   set tail_text = "$&tail_mean"
   let in_tail_mv = 1e3 * (v(in) - v(xdut.tail_a))
   echo "in_tail_mv_code$value = $&in_tail_mv"
-  alterparam dac_test=1
-  alterparam vmon=$tail_text
-  reset
-  op
-  let current = -i(vmon)
+  let supply = v(vdd)
+  let step = v(vdd) / 12
+  alter vmon dc = $tail_text
+  dc vtest 0 $&supply $&step
+  let current = -i(vmon)[length(i(vmon)) - 1]
   echo "$value $&current" >> tail_code.txt
 end
 .endc
