@@ -46,13 +46,13 @@ crossings: setup layout
 	signoff sim $(CONFIG) pulse --corner ss_cold --at temp=70 --samples 0
 	signoff sim $(CONFIG) pulse --corner ff_hot --at temp=0 --samples 0
 	signoff sim $(CONFIG) linearity --corner ss_cold --at temp=70 --samples 0
-	signoff sim benches/crossings/livenc_crossings.toml pulse stability_high_code \
+	signoff sim benches/crossings/livenc_crossings.toml pulse rest stability_high_code \
 		--corner ff_passives_wcs,ss_passives_bcs --samples 0
 
 # the long records of the model against the transistors, outside CI, two runs at a time
 RECORDS := build/records
 
-.PHONY: records trim-record plots noise-breakdown cdet-record
+.PHONY: records trim-record plots noise-breakdown cdet-record tails-record
 records: setup layout
 	signoff sim $(CONFIG) model --corner tt,ss_cold,ff_hot --samples 0 -j 2 --out $(RECORDS)/sim.model
 	signoff sim $(CONFIG) noise --corner tt --samples 0 --at cdet=0,30f,100f -j 2 --out $(RECORDS)/sim.noise
@@ -74,6 +74,14 @@ trim-record: setup layout
 cdet-record: setup layout
 	signoff sim $(CONFIG) pulse stability stability_high_code --corner tt,ss_cold,ff_hot --samples 0 --at cdet=100f,200f -j 3 \
 		--out $(RECORDS)/sim.cdet
+
+# the follower's headroom on the schematic core, a supply step, the unbonded start-up and the off
+# tops' leakage in dac8, outside CI
+tails-record: setup layout
+	signoff sim benches/records/livenc_records.toml headroom --schematic --corner ss_cold --samples 0 \
+		--out $(RECORDS)/sim.headroom
+	signoff sim benches/records/livenc_records.toml supply_step startup_unbonded off_tops \
+		--corner tt,ss_cold,ff_hot --samples 0 -j 3 --out $(RECORDS)/sim.tails
 
 # each noise source's share of the output noise, extracted at tt and ff_hot and schematic at tt
 noise-breakdown: setup layout

@@ -46,14 +46,14 @@ Pins
      - Function
    * - in
      - analog input
-     - Sensor pixel. Rests at the input device's Vgs, 0.48 to 0.64 V over the
+     - Sensor pixel. Rests at the input device's Vgs, 0.48 to 0.65 V over the
        corners.
    * - out
      - analog output
-     - Follower output, for a load of 100 fF. Rests near 0.68 V at tt.
+     - Follower output, for a load of 100 fF. Rests near 0.74 V at tt.
    * - vref_k
      - analog input
-     - Krummenacher reference, 0.29 V at every corner, from a source of up to
+     - Krummenacher reference, 0.35 V at every corner, from a source of up to
        10 kOhm.
    * - iref
      - current input
@@ -66,10 +66,11 @@ Pins
      - DAC unit trim, trim0 the LSB, 16 at mid-range.
    * - dac_test
      - static input
-     - High steers the DAC current from the tails to idac_mon.
+     - High steers the DAC current from the tails to idac_mon. The DAC's
+       output tops are switched at their gates, so no switch sits on a tail.
    * - idac_mon
      - analog output
-     - DAC current in test, to be held near 0.2 V.
+     - DAC current in test, to be held near 0.23 V, the tails' rest at tt.
    * - vdd, vss
      - supply
      - 1.2 V and ground.
@@ -111,10 +112,10 @@ Operating conditions
      - 1
      - 2Ip
      - nA
-   * - DAC code, tail current within 5 %
-     - 10
+   * - DAC code
+     - 5
      - 20
-     - 80
+     - 255
      -
 
 Electrical characteristics
@@ -122,10 +123,12 @@ Electrical characteristics
 
 Unless a row says otherwise, the conditions are code 20, trim 16, 30 fF of
 detector capacitance, 1 nA of leakage and 1000 electrons collected over 8 ns.
-Min and max are taken over the corners tt (27 C, 1.2 V), ss_cold (ss, 0 C,
-1.14 V) and ff_hot (ff, 70 C, 1.26 V). The source is the channel with
-csa_core, dac8 and pmos_sf extracted and bias_trim as its schematic, from
-``signoff run signoff/livenc.toml``, unless the row names another run.
+Min and max are taken over the four corners of signoff/livenc.toml: tt (27 C,
+1.2 V), ss_cold (ss, 0 C, 1.14 V), ff_hot (ff, 70 C, 1.26 V) and
+ss_passives_bcs (ss, 0 C, 1.26 V, resistors and capacitors bcs). Typ is tt.
+The source is the channel with csa_core, dac8 and pmos_sf extracted and
+bias_trim as its schematic, from ``signoff run signoff/livenc.toml``, unless
+the row names another run.
 
 .. list-table::
    :header-rows: 1
@@ -138,130 +141,146 @@ csa_core, dac8 and pmos_sf extracted and bias_trim as its schematic, from
      - Unit
      - Limit and source
    * - Charge gain at out
-     - 20.0
-     - 21.3
-     - 22.5
+     - 19.45
+     - 20.64
+     - 22.15
      - mV
      - at least 16
    * - Peaking time, 10 % to peak
-     - 25.9
-     - 29.2
-     - 32.4
+     - 22.8
+     - 25.3
+     - 27.8
      - ns
      - at most 100
    * - Return to within 1 mV
-     - 340
-     - 414
-     - 521
+     - 116
+     - 187
+     - 207
      - ns
-     - at most 1000
+     - at most 250 (return_fast)
    * - Undershoot
-     - 2.17
-     - 2.92
-     - 3.27
+     - 0.31
+     - 0.49
+     - 0.73
      - mV
-     -
+     - at most 1
    * - ENC estimate, 1 kHz to 1 GHz
-     - 112
-     - 122
-     - 133
+     - 105
+     - 116
+     - 124
      - e rms
      - at most 250
    * - ENC, no leakage
      - 105
      - 113
-     - 124
+     - 122
      - e rms
-     - model, before dac8 was drawn
+     - model, three corners
    * - ENC, 5 nA of leakage
      - 113
      - 123
-     - 134
+     - 131
      - e rms
-     - model, before dac8 was drawn
+     - model, three corners
    * - Baseline shift, leakage 0 to 5 nA
-     - 15.8
-     - 20.0
-     - 25.4
+     - 17.4
+     - 22.9
+     - 26.9
      - mV
      - at most 30
    * - Baseline sigma, 30 samples
      -
-     - 2.67
+     - 3.18
      -
      - mV
      - tt, at most 5 (stretch)
    * - Deviation from a line, 1000 to 4000 e
-     - 0.41
+     - 0.43
      -
-     - 0.46
+     - 0.57
      - % FS
      - at most 2
    * - Power, excluding iref
      -
-     - 8.01
+     - 8.00
      -
      - uW
      - tt, at most 10
    * - Phase margin at code 20, cdet 0 and 30 fF
-     - 83.1
+     - 75.9
      -
      -
      - deg
      - at least 45
    * - Phase margin at codes 120 and 255
-     - 48.2
+     - 49.5
      -
      -
      - deg
      - at least 45
    * - Start-up to within 5 mV
-     - 110
+     - 111
      - 161
-     - 227
+     - 225
      - us
      - at most 500
+   * - Tail current at code 255 against 255 / 20 of code 20
+     - -4.16
+     - -2.89
+     - -2.89
+     - %
+     - -5 to +5 (tail_full_code)
+   * - in minus tail_a, codes 5 and 20
+     - 131
+     -
+     -
+     - mV
+     - at least 118 (in_tail)
    * - DAC LSB error after trim, 30 samples
      -
      -
-     - 4.89
+     - 3.63
      - %
      - at most 5
    * - DAC LSB error before trim, 30 samples
      -
      -
-     - 13.7
+     - 14.5
      - %
      - tt
    * - Full scale after trim, sigma of 30 samples
      -
-     - 1.79
+     - 1.58
      -
      - nA
      - tt
    * - Full-scale change, idac_mon 0.15 to 0.35 V
-     - 1.40
+     - 1.43
      -
-     - 3.19
+     - 3.22
      - %
      - 100 samples, ``make trim-record``
    * - Model charge gain against transistors
-     - 0.02
+     - 0.04
      -
-     - 0.72
+     - 0.10
      - %
      - at most 5, model bench
 
 The ENC rows are estimates from the ``.noise`` output integrated from 1 kHz to
 1 GHz and divided by the charge gain. The ENC rows at no leakage and at 5 nA
-come from the model on the parameters of the model bench at each corner, whose
-ENC at 1 nA agreed with the transistors within 1 %, in ``make records`` run
-before dac8 was drawn. The drawn DAC raised the ENC at 1 nA by 4 to 6 %.
+come from the model (Channel.enc) on the parameters of the model runs of
+``make records`` at tt, ss_cold and ff_hot, whose ENC at 1 nA is within 1 % of
+the transistors'.
 
-The drawn dac8 adds about 17 fF of wiring on each side of the pair's tails,
-which rings the feedback. The return and the undershoot are therefore about
-2.5 times those of the channel with the DAC's schematic (122 to 182 ns and 0.4
-to 0.8 mV).
+The DAC's outputs are self-cascoded, so their stacks and the wiring behind
+them hang below an inner node that barely moves, and each tail carries only
+about 2 fF of the DAC's drawn wiring. The pulse then returns without ringing
+at every corner.
+
+At the crossing ff, 1.26 V and 0 C, which is no corner of the sign-off,
+``make crossings`` gives a return of 292 ns, beyond the 250 ns of the
+return_fast row. That case stands in signoff/pending.
 
 Detector capacitance
 --------------------
@@ -283,98 +302,139 @@ and 200 fF, extracted leaves as above).
      - ss_cold 200 fF
      - ff_hot 200 fF
    * - Charge gain, mV
-     - 16.6
-     - 15.8
-     - 17.1
-     - 13.2
-     - 12.7
+     - 16.0
+     - 15.3
+     - 16.8
+     - 12.8
+     - 12.3
      - 13.2
    * - Peaking time, ns
-     - 49.3
-     - 43.0
-     - 54.9
-     - 69.0
-     - 60.2
-     - 76.8
+     - 42.3
+     - 37.4
+     - 46.7
+     - 60.1
+     - 52.7
+     - 66.5
    * - Return, ns
-     - 445
-     - 362
-     - 568
-     - 509
-     - 415
-     - 645
+     - 193
+     - 147
+     - 220
+     - 227
+     - 285
+     - 495
+   * - Undershoot, mV
+     - 0.52
+     - 0.60
+     - 0.87
+     - 0.94
+     - 1.21
+     - 1.21
    * - Margin at code 20, deg
-     - 77.4
-     - 70.2
-     - 85.4
-     - 65.1
-     - 59.2
-     - 74.4
+     - 72.6
+     - 66.6
+     - 75.1
+     - 67.0
+     - 59.1
+     - 70.9
    * - Margin at code 120, deg
-     - 49.4
-     - 36.3
-     - 58.0
-     - 41.0
-     - 25.4
-     - 53.8
+     - 59.7
+     - 50.8
+     - 61.1
+     - 58.5
+     - 43.5
+     - 61.0
    * - Margin at code 255, deg
-     - 42.2
-     - 29.5
-     - 51.5
-     - 38.3
-     - 20.9
-     - 51.3
+     - 58.6
+     - 51.4
+     - 59.6
+     - 58.2
+     - 41.0
+     - 60.5
 
 The 16 mV of the charge gain row holds up to 100 fF at tt and ff_hot and up
-to about 95 fF at ss_cold, by interpolation between 30 and 100 fF. Beyond 30 fF the margin of 45 deg is shown at code
-20 only, so a pixel with more than 30 fF must run at low codes. The rated
-range of detector capacitance is therefore 100 fF.
+to about 87 fF at ss_cold, by interpolation between 30 and 100 fF. Up to
+100 fF every margin is at least 45 deg. At 200 fF the margin at codes 120 and
+255 falls under 45 deg at ss_cold, and the undershoot exceeds 1 mV at ss_cold
+and ff_hot. The rated range of detector capacitance is therefore 100 fF.
 
 DAC code range
 --------------
 
-The feedback current 2Ip follows the code. At the highest codes the tails rest
-close to ground, and at ss_cold the DAC outputs then leave saturation. The
-table gives the codes over which the tail current stays within 5 % of the code
-times the LSB that code 20 shows, from ``make records``
-(``signoff sim benches/records/livenc_records.toml tail_code``), run with the
-DAC's schematic and the extracted core before dac8 was drawn. The drawn DAC
-gives the same currents within 0.6 % at code 255 (pulse bench).
+The feedback current 2Ip follows the code. Each DAC output is a self-cascoded
+composite, a current source from about 5 UT, and vref_k of 0.35 V keeps the
+tails above that at code 255 at every corner. The tails rest as follows
+(``rest`` bench, idac_mon held at the tails' voltage for the current).
 
 .. list-table::
    :header-rows: 1
-   :widths: 20 20 20 40
+   :widths: 28 18 18 18 18
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+     - ss_passives_bcs
+   * - Tails at code 20, mV
+     - 228
+     - 171
+     - 299
+     - 170
+   * - Tails at code 255, mV
+     - 155
+     - 104
+     - 216
+     - 104
+   * - Current at code 255 against 255 / 20 of code 20
+     - -2.89 %
+     - -4.16 %
+     - -3.37 %
+     - -4.06 %
+
+The table below gives the codes over which the tail current stays within 5 %
+of the code times the LSB that code 20 shows, and in minus tail_a at rest,
+from ``make records`` (``signoff sim benches/records/livenc_records.toml
+tail_code``, extracted leaves). Code 1 is left out, since its 1 nA does not
+exceed the 1 nA of leakage of the benches.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 20 20 20
 
    * - Corner
      - Lowest code
      - Highest code
-     - Deviation at code 255
+     - in minus tail, code 5
+     - in minus tail, code 2
    * - tt
-     - 1
-     - 220
-     - -5.4 %
-   * - ss_cold
-     - 1
-     - 80
-     - -16.1 %
-   * - ff_hot
-     - 10
+     - 2
      - 255
-     - -4.0 %
+     - 305 mV
+     - 267 mV
+   * - ss_cold
+     - 2
+     - 255
+     - 441 mV
+     - 405 mV
+   * - ff_hot
+     - 5
+     - 255
+     - 140 mV
+     - 104 mV
 
-At ff_hot the off units leak about 0.5 nA, so codes below 10 read high. The
-codes from 10 to 80 therefore hold the tail current within 5 % at every
-corner. The phase margin holds at least 45 deg at every code that was run:
-codes 20, 120 and 255 at the three corners, and 160 and 200 at tt. The charge
-gain falls as the code rises, since the feedback discharges Cf during the rise,
-from 22.1 mV at code 10 to 15.8 mV at code 120 and 14.5 mV at code 255 at tt
-(transistors, ``make records``). The 16 mV of the charge gain row therefore
-holds up to about code 100. The return is shortest between codes 60 and 200.
+MK1 needs at least 4 UT (118 mV at 70 C) between in and tail_a. At ff_hot that
+holds from code 5 up, and below code 5 the off units' leakage also lifts the
+current by more than 5 %. The rated code range is therefore 5 to 255. The
+phase margin holds at least 45 deg at codes 120 and 255 at the four corners
+and at codes 160 and 200 at tt. The charge gain falls as the code rises, since
+the feedback discharges Cf during the rise, from 22.4 mV at code 10 to 15.9 mV
+at code 120 and 14.4 mV at code 255 at tt (transistors, ``make records``). The
+16 mV of the charge gain row therefore holds up to about code 110. The return
+is shortest at the highest codes, 106 ns at code 255 against 187 ns at code 20.
 
 Trim procedure
 --------------
 
-1. Set dac_test high, code 255 and trim 16, and hold idac_mon near 0.2 V.
+1. Set dac_test high, code 255 and trim 16, and hold idac_mon near 0.23 V.
 2. Read the current into idac_mon in nA.
 3. Run ``python3 -m trim.trim READING``, or give it a file of one reading a
    line, one line per pixel. It prints the trim code for each reading.
@@ -403,31 +463,30 @@ doc/records/trim_record.txt.
      - Mean full scale
      - Sigma of the full scale
    * - tt
-     - 1.73 %
-     - 0.38 %
-     - 254.9 nA
-     - 1.65 nA
+     - 2.05 %
+     - 0.36 %
+     - 255.3 nA
+     - 1.48 nA
    * - ss_cold
-     - 4.10 %
-     - 0.92 %
-     - 251.7 nA
-     - 3.35 nA
+     - 3.69 %
+     - 0.93 %
+     - 252.0 nA
+     - 3.29 nA
    * - ff_hot
-     - 4.89 %
-     - 0.85 %
-     - 259.4 nA
-     - 2.27 nA
+     - 4.23 %
+     - 1.02 %
+     - 259.8 nA
+     - 2.64 nA
 
-The held code's full scale sits 1.3 % low at ss_cold and 1.8 % high at ff_hot
+The held code's full scale sits 1.2 % low at ss_cold and 1.9 % high at ff_hot
 on average. Every result is within 5 %.
 
 Curves
 ------
 
 All curves come from ``make records`` (model/records.py and model/plots.py),
-on the model bench's parameters at each corner and on transistor runs with the
-extracted core, run before dac8 and pmos_sf were drawn. They do not show the
-slower return of the drawn DAC.
+on the model bench's parameters at each corner and on transistor runs with
+csa_core, dac8 and pmos_sf extracted.
 
 .. figure:: plots/pulse_corners.png
 
@@ -436,8 +495,8 @@ slower return of the drawn DAC.
 .. figure:: plots/enc_cdet.png
 
    ENC against detector capacitance, model from 0 to 200 fF and transistors
-   at 0, 30 and 100 fF. The model gives 98, 115 and 166 e at tt, within 0.8 %
-   of the transistors, and 247 e at 200 fF (266 e at ff_hot).
+   at 0, 30 and 100 fF. The model gives 99, 115 and 165 e at tt, within 1 %
+   of the transistors, and 243 e at 200 fF (261 e at ff_hot).
 
 .. figure:: plots/gain_return_code.png
 
@@ -446,7 +505,7 @@ slower return of the drawn DAC.
 .. figure:: plots/baseline_leakage.png
 
    Baseline against leakage at tt, model up to 2Ip and transistors at 0 and
-   5 nA. The model gives 91 mV at 20 nA.
+   5 nA. The model gives 119 mV at 20 nA.
 
 .. figure:: plots/dac_transfer.png
 
@@ -461,14 +520,14 @@ slower return of the drawn DAC.
 .. figure:: plots/linearity.png
 
    Pulse height against charge at tt. The model is within 5 % of the
-   transistors up to 16,000 electrons. Above that csa_amp and pmos_sf
+   transistors up to 12,000 electrons. Above that csa_amp and pmos_sf
    compress, which the model does not hold.
 
 .. figure:: plots/pulse_train.png
 
    A stretch of a random train of 200 pulses of 1000 electrons at a mean rate
-   of 1 MHz (model, tt, fixed seed). The mean peak is 0.995 of a single
-   pulse's gain and the baseline moves by -0.52 mV with 0.25 mV of spread.
+   of 1 MHz (model, tt, fixed seed). The mean peak is 0.9995 of a single
+   pulse's gain and the baseline moves by -0.53 mV with 0.25 mV of spread.
 
 Model
 -----
@@ -492,21 +551,21 @@ charge gain with the transistors'.
      - Model gain
      - Model return
    * - tt
-     - 21.33 mV
-     - 21.27 mV
-     - 412 ns
+     - 20.64 mV
+     - 20.65 mV
+     - 185 ns
    * - ss_cold
-     - 20.05 mV
-     - 20.05 mV
-     - 298 ns
+     - 19.45 mV
+     - 19.46 mV
+     - 134 ns
    * - ff_hot
-     - 22.49 mV
-     - 22.33 mV
-     - 528 ns
+     - 21.97 mV
+     - 22.00 mV
+     - 205 ns
 
 The figures come from ``signoff sim signoff/livenc.toml model`` on the drawn
-leaves. The model's return is within 1.5 % of the transistors' at tt and
-ff_hot and 12 % early at ss_cold (414, 340 and 521 ns).
+leaves in ``make records``. The model's return is within 1.2 % of the
+transistors' (187, 135 and 207 ns).
 
 Layout
 ------
@@ -525,9 +584,9 @@ bench of the leaf alone.
      - Wiring capacitance
      - Configuration
    * - csa_core
-     - 954 um2
-     - return within 1000 ns, at most 192 ns
-     - 61 fF
+     - 967 um2
+     - return within 1000 ns, at most 202 ns
+     - 63 fF
      - signoff/csa_core.toml
    * - dac8
      - 18,830 um2
@@ -550,6 +609,14 @@ PMOS diode and copy are ABBA. The follower of pmos_sf sits in its own n-well
 tied to out. dac8 is simulated as Magic's netlist with its exactly parallel
 devices merged into 164 instances.
 
+The three drawn leaves take 19,866 um2 together. bias_trim is not drawn yet,
+and its schematic holds about 13,000 unit gates, so the channel will be larger
+still. Against common pixel pitches the drawn leaves alone need a pixel of
+about 141 um square: they fit a 172 um pixel (29,584 um2) with 67 % of its
+area, and not a 110 um pixel (12,100 um2) or a 55 um one (3,025 um2). dac8
+takes 95 % of the drawn area, most of it the 255 unit stacks that its
+matching needs.
+
 .. figure:: plots/csa_core_layout.png
 
    The drawn csa_core.
@@ -562,6 +629,35 @@ devices merged into 164 instances.
 .. figure:: plots/pmos_sf_layout.png
 
    The drawn pmos_sf.
+
+Supply step and start-up
+------------------------
+
+A step of 10 mV on vdd at rest, with a 1 ns edge, moves out by at most 1.9 mV
+(ff_hot; 1.5 mV at tt and 1.1 mV at ss_cold), and out is back within 1 mV of
+its new level 0.02 to 0.52 us after the step. The lasting shift is -0.15 to
+-0.16 mV. With the input unbonded, no sensor capacitance and no leakage, out
+settles to within 5 mV 110, 171 and 245 us after the supply ramp at ff_hot, tt
+and ss_cold, inside the 500 us of the start-up row. Both come from
+``make tails-record`` (benches supply_step and startup_unbonded of
+benches/records/livenc_records.toml, extracted leaves).
+
+Headroom
+--------
+
+The follower must stay at least 0.15 V below vdd, and the load cascode M4 in
+saturation, at the top of a pulse. At ss_cold with 4,000 electrons out peaks at
+0.899 V, 91 mV under vdd - 0.15 V, and M4 keeps 0.35 V of Vsd. The low-gain
+range that is planned lifts the amplifier output by about 150 mV at 25,000
+electrons, as 6,200 electrons do in the normal range. There out peaks at
+0.955 V, 35 mV under the limit, and M4 keeps 0.29 V. These figures come from
+the headroom bench of ``make tails-record`` on csa_core's schematic, whose
+inner nets can be probed.
+
+In test mode the off tops leak into what they should not carry: 0.09 nA into
+idac_mon in normal mode and 0.01 nA into the tails in test mode at ff_hot, and
+under 2 pA at tt and ss_cold (off_tops bench, dac8 extracted, tails and
+idac_mon held at 0.23 V).
 
 Not met and not built
 ---------------------
@@ -578,16 +674,13 @@ missed. These targets of the design review are not met.
      - Best figure
    * - DAC LSB error after trim, 100 samples
      - 4 % aimed for (5 % limit met)
-     - 4.10 % at ss_cold and 4.89 % at ff_hot
+     - 3.69 % at ss_cold and 4.23 % at ff_hot
    * - Full-scale change at idac_mon
      - 1 %
-     - 1.40 to 3.19 % over 100 samples, the most at ff_hot
-   * - Wiring of the drawn DAC on the tails
-     - about 6 fF a side
-     - about 17 fF a side, return 340 to 521 ns
-   * - Margin at code 255 at the ss crossing of the passives
-     - 45 deg
-     - 39.8 deg at 30 fF (``make crossings``)
+     - 1.43 to 3.22 % over 100 samples, the most at ff_hot
+   * - Return at ff, 1.26 V, 0 C
+     - 250 ns
+     - 292 ns (``make crossings``)
 
 bias_trim is not drawn, the macro is not assembled, and the test injection,
 the low-gain range and the radiation-tolerant layout are not built.

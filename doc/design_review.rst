@@ -31,7 +31,7 @@ or run that covers it.
        baseline drops and the feedback resistance falls.
      - Headroom is one window across corners. M1 is short (0.5/0.13 um) and
        sits near IC 2 to 3, so the input stays above 0.45 V at ff_hot, and
-       vref_k is fixed at 0.29 V at every corner.
+       vref_k is fixed at every corner, at 0.29 V and since W2 at 0.35 V.
      - in_tail_mv and tail_mv from the pulse bench at every corner in CI.
        The crossing of ff with 70 C at 1.14 V is run by ``make crossings``.
    * - R2
@@ -59,9 +59,11 @@ or run that covers it.
      - minor
      - At ss_cold a follower with Vsg near 0.475 V and out at 0.55 V reaches
        1.025 V, above vdd - 0.15 V, and the 4000-electron point clips.
-     - vref_k of 0.29 V keeps out under 0.45 V, and the follower is wide and
-       in weak inversion.
-     - The linearity row at ss_cold in CI.
+     - vref_k of 0.29 V kept out under 0.45 V, and the follower is wide and
+       in weak inversion. With vref_k at 0.35 V (W2) out peaks at 0.899 V at
+       4000 electrons at ss_cold.
+     - The linearity row at ss_cold in CI, and the headroom bench of
+       ``make tails-record``.
    * - R5
      - minor
      - The sensor leakage is an ideal current source, which .noise treats as

@@ -36,61 +36,67 @@ and pmos_sf are simulated as Magic's extraction of build/gds/csa_core.gds and
 build/gds/pmos_sf.gds, dac8 as Magic's extraction of build/gds/dac8.gds with its
 exactly parallel devices merged (layout/merge.py), and bias_trim as its
 schematic. The wires between the leaves are estimated in channel_wires. The
-worst value over the corners tt, ss_cold (ss, 1.14 V, 0 C) and ff_hot (ff,
-1.26 V, 70 C) is given, with code 20, 30 fF and 1 nA of leakage unless a row
-says otherwise.
+worst value over the four corners is given: tt, ss_cold (ss, 1.14 V, 0 C),
+ff_hot (ff, 1.26 V, 70 C) and ss_passives_bcs (ss, 1.26 V, 0 C, resistors and
+capacitors bcs), with code 20, 30 fF and 1 nA of leakage unless a row says
+otherwise. signoff runs every row without a corner list at ss_passives_bcs too.
 
 | row | limit | result | where |
 |---|---|---|---|
-| return to baseline, 1000 electrons (function) | at most 1000 ns | 521 ns | ff_hot |
-| charge gain | at least 16 mV | 20.0 mV | ss_cold |
-| ENC estimate | at most 250 e (stretch 160) | 133 e | ff_hot |
-| peaking time, 10 % to peak | at most 100 ns | 32.4 ns | ff_hot |
-| baseline shift, leakage 0 to 5 nA | at most 30 mV | 25.4 mV | ff_hot |
-| baseline sigma, 30 samples (stretch) | at most 5 mV | 2.67 mV | tt |
-| linearity, 1000 to 4000 electrons | at most 2 % | 0.46 % | ss_cold |
-| DAC LSB error after trim, 30 samples | at most 5 % | 4.89 % | ff_hot, sample 24 |
-| DAC LSB error before trim, 30 samples | reported | 13.7 % largest | tt |
-| full scale after trim, sigma of 30 samples | reported | 1.79 nA | tt |
-| power at 1.2 V, 27 C | at most 10 uW | 8.01 uW | tt |
-| phase margin at code 20, cdet 0 and 30 fF | at least 45 deg | 83.1 deg | ss_cold, 30 fF |
-| phase margin at codes 120 and 255 (stability_high_code) | at least 45 deg | 48.2 deg | ss_cold, 30 fF, code 255 |
-| start-up to within 5 mV | at most 500 us | 227 us | ss_cold |
-| model charge gain against transistors (model_gain) | at most 5 % | 0.72 % | ff_hot |
-| model charge gain (model_charge_gain) | at least 16 mV | 20.1 mV | ss_cold |
-| model peaking time (model_peaking) | at most 100 ns | 32.2 ns | ff_hot |
+| return to baseline, 1000 electrons (function) | at most 1000 ns | 207 ns | ff_hot |
+| charge gain | at least 16 mV | 19.45 mV | ss_cold |
+| ENC estimate | at most 250 e (stretch 160) | 124 e | ff_hot |
+| peaking time, 10 % to peak | at most 100 ns | 27.8 ns | ff_hot |
+| baseline shift, leakage 0 to 5 nA | at most 30 mV | 26.9 mV | ff_hot |
+| baseline sigma, 30 samples (stretch) | at most 5 mV | 3.18 mV | tt |
+| linearity, 1000 to 4000 electrons | at most 2 % | 0.57 % | ss_passives_bcs |
+| DAC LSB error after trim, 30 samples | at most 5 % | 3.63 % | ff_hot, sample 24 |
+| DAC LSB error before trim, 30 samples | reported | 14.5 % largest | tt |
+| full scale after trim, sigma of 30 samples | reported | 1.58 nA | tt |
+| power at 1.2 V, 27 C | at most 10 uW | 8.00 uW | tt |
+| phase margin at code 20, cdet 0 and 30 fF | at least 45 deg | 75.9 deg | ss_passives_bcs, 30 fF |
+| phase margin at codes 120 and 255 (stability_high_code) | at least 45 deg | 49.5 deg | ss_passives_bcs, 30 fF, code 255 |
+| start-up to within 5 mV | at most 500 us | 225 us | ss_cold |
+| undershoot after the pulse (undershoot) | at most 1 mV | 0.73 mV | ff_hot |
+| return to baseline (return_fast) | at most 250 ns | 207 ns | ff_hot |
+| tail current at code 255 against 255 / 20 of code 20 (tail_full_code) | -5 to +5 % | -4.16 % | ss_cold |
+| in minus tail_a at codes 5 and 20 (in_tail) | at least 118 mV | 131 mV | ff_hot, code 5 |
+| model charge gain against transistors (model_gain) | at most 5 % | 0.10 % | ff_hot |
+| model charge gain (model_charge_gain) | at least 16 mV | 19.46 mV | ss_cold |
+| model peaking time (model_peaking) | at most 100 ns | 27.8 ns | ff_hot |
 
-The drawn DAC returns the pulse more slowly than its schematic did (122 to
-182 ns). Its wiring adds about 17 fF on each side of the pair's tails, most of
-it on the output nodes behind the steering switches, and the output undershoots
-by 2.2 to 3.3 mV. doc/design_notes.rst records the floor plans tried, and the
-case stands in signoff/pending.
+Against the run before the tails were isolated, the baseline shift at ff_hot
+rose from 25.4 to 26.9 mV, so its margin to the 30 mV limit fell from 4.6 to
+3.1 mV, and the power stayed at 8.00 uW (8.01 uW before).
+
+The DAC's outputs are self-cascoded composites whose tops sit at the tails, so
+the stacks and their drawn wiring no longer load the tails, and vref_k at
+0.35 V lifts the tails by 60 mV, so that the composites stay current sources at
+code 255. The pulse returns in 116 to 207 ns with 0.31 to 0.73 mV of
+undershoot, against 340 to 521 ns and 2.2 to 3.3 mV before. At code 255 the
+tails rest at 104 to 216 mV, and the DAC gives 2.9 to 4.2 % less than 255 / 20
+times its code-20 current, against 4.7 to 16.6 % before. doc/design_notes.rst
+records the steps.
 
 Each drawn leaf is signed off by its own configuration (DRC, LVS, extraction
 and a bench of the leaf alone):
 
 | leaf | configuration | function row | result (extracted) | area | wiring |
 |---|---|---|---|---|---|
-| csa_core | signoff/csa_core.toml | 1000 electrons return within 1000 ns | 192 ns at ff_hot | 954 um2 | 61 fF |
+| csa_core | signoff/csa_core.toml | 1000 electrons return within 1000 ns | 202 ns at ff_hot | 967 um2 | 63 fF |
 | dac8 | signoff/dac8.toml | code 20 less code 0, 15 to 25 nA | 20.7 to 21.1 nA | 18,830 um2 | 2,979 fF |
 | pmos_sf | signoff/pmos_sf.toml | gain at 1 MHz, at least 0.9 | 0.991 at ss_cold | 69.4 um2 | 4.2 fF |
 
 Magic's extraction of dac8 holds 2,681 devices, 562 of them shorted dummies,
 which the merge turns into 164 instances with every capacitor kept.
 
-At code 255 the pulse bench reads the rest point of the tails. They sit at 104,
-56 and 165 mV at tt, ss_cold and ff_hot, and the DAC sinks 250, 216 and 265 nA
-there (read at idac_mon held at the tails' voltage), which is 6.0, 16.6 and
-4.3 % below 255 / 20 times its code-20 current. At ss_cold the tails fall below
-the outputs' saturation, so the top codes give less current than the code asks
-for.
-
-The margin at codes 120 and 255 was also run at the crossings of the passives
-against the transistors (`make crossings`). ff with res and cap wcs at 1.14 V
-and 70 C gave at least 54.9 deg, and ss with res and cap bcs at 1.26 V and 0 C
-gave 39.8 deg at code 255 and 30 fF, under the 45 deg that the
-stability_high_code row holds at the three corners. That case stands in
-signoff/pending.
+`make crossings` runs the pulse, the rest points and the margins at the
+crossings. At ff with resistors and capacitors wcs, 1.14 V and 70 C the pulse
+returns in 246 ns with 0.47 mV of undershoot and the margin at codes 120 and
+255 is at least 51.6 deg. At ss, 1.26 V and 0 C, at ss, 1.14 V and 70 C and at
+ff, 1.14 V and 70 C the pulse returns within 209 ns. At ff, 1.26 V and 0 C it
+returns in 292 ns, beyond the 250 ns of return_fast, which stands in
+signoff/pending with its attempts.
 
 The model rows come from the bench model (`python3 -m model.bench`), which
 runs the transistor pulse and pin-level runs of the channel around csa_core at
@@ -98,16 +104,16 @@ each corner, fits model/ to them and compares the charge gains. The planted
 faults are caught in the same run: the degeneration bias drawn on the wrong
 node in dac8's schematic and drawing alike (function_typical, rebuilt with
 `make layout`), and the load replica's sink in bias_trim with 9 units instead
-of 97, which takes the gain under 16 mV both on the transistors (charge_gain)
-and on the model (model_charge_gain). The layout faults are MK1 and MK2's
-drains exchanged in csa_core and a bit unit tapped on its neighbour's drain in
-dac8, each caught by its leaf's lvs.
+of 97 (charge_gain and model_charge_gain, both at ff_hot, where the gain falls
+to about 10 mV on the transistors and in the model). The layout faults are MK1
+and MK2's drains exchanged in csa_core and a bit unit tapped on its
+neighbour's drain in dac8, each caught by its leaf's lvs.
 
 Over 100 mismatch samples (`make trim-record`, doc/records/trim_record.txt)
-the LSB error after trim is at most 1.73 % at tt, 4.10 % at ss_cold and 4.89 %
-at ff_hot, with sigmas of 0.38, 0.92 and 0.85 %. Every one of the 300 results
+the LSB error after trim is at most 2.05 % at tt, 3.69 % at ss_cold and 4.23 %
+at ff_hot, with sigmas of 0.36, 0.93 and 1.02 %. Every one of the 300 results
 is within the 5 % of the specification, and the 4 % aimed for is not reached
-at ss_cold and ff_hot.
+at ff_hot.
 
 doc/datasheet.rst is the integrator's reference. What is not met or not built
 yet is listed in signoff/pending, which CI prints.
@@ -124,7 +130,8 @@ pytest into build/venv.
 ## Use
 
 Set up and run the channel at typical, print its gain, peaking and return time,
-and write doc/plots/pulse_tt.png:
+and write build/plots/pulse_tt.png (`make pulse-plot` copies it to
+doc/plots/pulse_tt.png):
 
 ```
 make typical
@@ -145,7 +152,9 @@ the ranges outside CI. `make records` runs the long records on the model with
 their transistor points and redraws the datasheet's curves into doc/plots/
 (about 8 minutes), and `make plots` redraws them from the last records.
 `make cdet-record` runs the pulse and the margins at 100 and 200 fF of detector
-capacitance, and `make noise-breakdown` splits the output noise by device.
+capacitance, `make tails-record` the follower's headroom, a supply step, the
+start-up with the input unbonded and the leakage of dac8's off tops, and
+`make noise-breakdown` splits the output noise by device.
 `make trim-record` runs the trim bench over 100 mismatch samples at tt, ss_cold
 and ff_hot outside CI (about 28 minutes on five threads) and writes the worst
 and sigma of the LSB error after trim and the mean and sigma of the full scale
@@ -176,22 +185,23 @@ python3 -m trim.trim readings.txt
 
 Wall time of `signoff sim` for one run of each bench at ss_cold, with no
 mismatch samples, on the drawn leaves (`make timing`, one ngspice thread a
-run). The pulse run took 17.8 s with dac8 and pmos_sf as schematics, so the
-drawn leaves keep it within twice that. The runs from power on shared the
-cores with a CI run and read high.
+run, nothing else running). The pulse run took 17.8 s with dac8 and pmos_sf as
+schematics, so the drawn leaves keep it within twice that. The rest bench
+steps the DAC into test mode by two transients of 40 us.
 
 | bench | time |
 |---|---|
-| pulse | 33.8 s |
-| noise | 20.7 s |
-| leakage | 23.3 s |
-| linearity | 79.9 s |
-| power | 11.6 s |
-| stability | 15.8 s |
-| stability_high_code | 15.0 s |
-| startup | 35.3 s |
-| trim | 27.6 s |
+| pulse | 25.2 s |
+| rest | 33.4 s |
+| noise | 24.3 s |
+| leakage | 24.1 s |
+| linearity | 73.9 s |
+| power | 8.8 s |
+| stability | 12.0 s |
+| stability_high_code | 12.2 s |
+| startup | 37.3 s |
+| trim | 23.8 s |
 
-A whole CI run (.ci/run on a clean clone with an empty HOME) took 11.1
-minutes on 8 cores, with the four configurations, the model bench at three
+A whole CI run (.ci/run on a clean clone with an empty HOME) took 11.5
+minutes on 8 cores, with the four configurations, the model bench at four
 corners and the five planted faults.
