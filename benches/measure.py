@@ -156,6 +156,16 @@ def crossing_times(t, v, level, direction):
     return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
 
 
+def band_entry(t, v, level, band, outside):
+    """Interpolated time at which v comes back within band of level after the last sample that
+    outside marks; that sample must not be the record's last."""
+    last = int(np.nonzero(outside)[0][-1])
+    edge = level + band if v[last] > level else level - band
+    ta, tb = t[last], t[last + 1]
+    va, vb = v[last], v[last + 1]
+    return ta + (edge - va) * (tb - ta) / (vb - va)
+
+
 def _peak(t, v, start_index):
     index = start_index + int(np.argmax(v[start_index:]))
     peak_time, peak_value = t[index], v[index]
@@ -221,11 +231,7 @@ def pulse(t, out, t0, vin=None, tail=None, window=20e-9, band=1e-3):
             raise MeasureError("no rising 10 % crossing between t0 and the peak")
         figures["peaking_ns"] = (peak_time - rising[-1]) * 1e9
 
-        last = int(np.nonzero(outside)[0][-1])
-        edge = baseline + band if after_v[last] > baseline else baseline - band
-        ta, tb = after_t[last], after_t[last + 1]
-        va, vb = after_v[last], after_v[last + 1]
-        figures["return_ns"] = (ta + (edge - va) * (tb - ta) / (vb - va) - t0) * 1e9
+        figures["return_ns"] = (band_entry(after_t, after_v, baseline, band, outside) - t0) * 1e9
 
     if (vin is None) != (tail is None):
         raise MeasureError("in and tail come together")
@@ -380,11 +386,7 @@ def startup(t, out, start=0.0, band=5e-3, window=1e-6):
         raise MeasureError("output is not settled at the end of the record")
     if not np.any(outside):
         raise MeasureError("output never leaves the final band, so it has no start-up")
-    last = int(np.nonzero(outside)[0][-1])
-    edge = final + band if out[last] > final else final - band
-    ta, tb = t[last], t[last + 1]
-    va, vb = out[last], out[last + 1]
-    entered = ta + (edge - va) * (tb - ta) / (vb - va)
+    entered = band_entry(t, out, final, band, outside)
     if entered < start:
         raise MeasureError("output settles before the supply ramp starts")
     return {"settle_us": (entered - start) * 1e6}
@@ -404,13 +406,7 @@ def supply_step(t, out, step_at, band=1e-3, window=1e-6):
     outside = after & (np.abs(out - final) > band)
     if outside[-1]:
         raise MeasureError("output is not settled at the end of the record")
-    settle = 0.0
-    if np.any(outside):
-        last = int(np.nonzero(outside)[0][-1])
-        edge = final + band if out[last] > final else final - band
-        ta, tb = t[last], t[last + 1]
-        va, vb = out[last], out[last + 1]
-        settle = ta + (edge - va) * (tb - ta) / (vb - va) - step_at
+    settle = band_entry(t, out, final, band, outside) - step_at if np.any(outside) else 0.0
     return {"step_peak_mv": peak * 1e3, "step_shift_mv": (final - before) * 1e3, "step_settle_us": settle * 1e6}
 
 
