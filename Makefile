@@ -94,9 +94,9 @@ noise-breakdown: setup layout
 plots: setup
 	$(PYTHON) -m model.plots $(RECORDS)/curves.json doc/plots
 
-# the drawn leaves, with a Python that has the klayout module; dac8 is simulated as Magic's netlist
-# with its exactly parallel devices merged, and a dac8 that does not match its schematic is left with
-# no netlist, so that signoff's lvs names the fault
+# the drawn leaves, with a Python that has the klayout module; dac8 and bias_trim are simulated as Magic's
+# netlists with their exactly parallel devices merged, and a leaf that does not match its schematic is left
+# with no netlist, so that signoff's lvs names the fault
 PYTHON_EXE ?= /opt/eda/bin/python3
 
 .PHONY: layout layout-plot
@@ -104,14 +104,19 @@ layout:
 	$(PYTHON_EXE) layout/csa_core.py
 	$(PYTHON_EXE) layout/pmos_sf.py
 	$(PYTHON_EXE) layout/dac8.py
+	$(PYTHON_EXE) layout/bias_trim.py
 	rm -f build/extracted/dac8.spice build/extracted/dac8.merged.spice
 	signoff extract signoff/dac8.toml dac8 -D merged= || echo "dac8 does not match its schematic: no extraction" >&2
 	test ! -f build/extracted/dac8.spice || python3 layout/merge.py build/extracted/dac8.spice build/extracted/dac8.merged.spice
+	rm -f build/extracted/bias_trim.spice build/extracted/bias_trim.merged.spice
+	signoff extract signoff/bias_trim.toml bias_trim -D merged= || echo "bias_trim does not match its schematic: no extraction" >&2
+	test ! -f build/extracted/bias_trim.spice || python3 layout/merge.py build/extracted/bias_trim.spice build/extracted/bias_trim.merged.spice
 
 layout-plot: layout
 	$(PYTHON_EXE) layout/plot.py build/gds/csa_core.gds doc/plots/csa_core_layout.png
 	$(PYTHON_EXE) layout/plot.py build/gds/pmos_sf.gds doc/plots/pmos_sf_layout.png --width 400
 	$(PYTHON_EXE) layout/plot.py build/gds/dac8.gds doc/plots/dac8_layout.png --width 1200
+	$(PYTHON_EXE) layout/plot.py build/gds/bias_trim.gds doc/plots/bias_trim_layout.png --width 1200
 
 clean:
 	rm -rf build

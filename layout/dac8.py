@@ -7,9 +7,9 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import klayout.db as db  # noqa: E402
 
 from drawing import (  # noqa: E402
-    PAD, WIRE, Canvas, active_box, bridge, build_row, centroid, contacts, gate_middle, gate_pad, interleave, land,
-    make_mos, mos_cell, ntap, ptap, ptap_column, row_centre, row_gates, row_tracks, run_column, shapes, stub,
-    tie_dummy, main,
+    PAD, WIRE, Canvas, active_box, bridge, build_row, centroid, chain, contacts, gate_middle, gate_pad, interleave,
+    land, make_mos, mos_cell, ntap, one, ptap, ptap_column, row_centre, row_gates, row_tracks, run_column, series,
+    shapes, stack_top, stub, tie_dummy, widen_inner, main,
 )
 
 TOP = "dac8"
@@ -28,32 +28,6 @@ SWITCH_PITCH = 3     # bit switches, in rows of the array
 TOPS_RISE = 1.3      # from the array's top vss line to the mirror tops' first row
 STEER_RISE = 2.3     # from the array's top vss line to the steering row
 END = 0.15           # a wire runs this far past the via at its end, for the endcap rules
-
-
-def chain(devices, prefix, top_net):
-    """The devices of a series stack from the top net down."""
-    members = {name: device for name, device in devices.items() if name.split(".")[0] == prefix}
-    ordered, net = [], top_net
-    while members:
-        found = [name for name, device in members.items() if device.drain == net]
-        if len(found) != 1:
-            raise SystemExit(f"{prefix} is no single series stack below {top_net}")
-        device = members.pop(found[0])
-        ordered.append(device)
-        net = device.source
-    return ordered
-
-
-def stack_top(devices, prefix):
-    members = [device for name, device in devices.items() if name.split(".")[0] == prefix]
-    heads = {device.drain for device in members} - {device.source for device in members}
-    if len(heads) != 1:
-        raise SystemExit(f"{prefix} has no single top net")
-    return heads.pop()
-
-
-def one(device):
-    return dataclasses.replace(device, m=1)
 
 
 # unit array
@@ -607,14 +581,8 @@ def draw(devices, ports):
     sum_x = None
     for bit, stack in switch_stacks.items():
         y = lines[by_drain[stack[-1].source].name, 0] - 0.15
-        cursor, parts = switch_x, []
-        for device in reversed(stack):
-            parts.append(make_mos(canvas, one(device), cursor, y))
-            cursor = parts[-1].columns[1].x - (parts[-1].columns[0].x - parts[-1].left)
-        # the inner diffusion columns are too small for M1.d on their own
-        for part in parts[1:]:
-            column = part.columns[0]
-            canvas.rect("m1", column.x - 0.15, column.y0 - 0.02, column.x + 0.15, column.y1 + 0.02)
+        parts, _ = series(canvas, reversed(stack), switch_x, y)
+        widen_inner(canvas, parts)
         x0 = parts[0].gates[0][0]
         x1 = parts[-1].gates[0][1]
         canvas.rect("poly", x0, y + 0.38, x1, y + 0.80)
@@ -761,15 +729,10 @@ def draw(devices, ports):
                 (steering[copy_net, monitor_gate], False), (steering[monitor_gate, vss], False)]
     cursor, groups_of_parts = steer_x, []
     for stack, backwards in sequence:
-        parts = []
-        for device in (stack[::-1] if backwards else stack):
-            parts.append(make_mos(canvas, one(device), cursor, steer_y, drain_first=not backwards))
-            cursor = parts[-1].columns[1].x - (parts[-1].columns[0].x - parts[-1].left)
+        parts, cursor = series(canvas, stack[::-1] if backwards else stack, cursor, steer_y, drain_first=not backwards)
         groups_of_parts.append(parts)
     every_part = [part for parts in groups_of_parts for part in parts]
-    for part in every_part[1:]:
-        column = part.columns[0]
-        canvas.rect("m1", column.x - 0.15, column.y0 - 0.02, column.x + 0.15, column.y1 + 0.02)
+    widen_inner(canvas, every_part)
     high, low = steer_y + 0.75, steer_y - 0.45
     top_pads, bottom_pads = [], []
     for parts in groups_of_parts:

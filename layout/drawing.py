@@ -1,4 +1,5 @@
 import argparse
+import dataclasses
 import os
 import re
 import sys
@@ -76,6 +77,32 @@ class Device:
     @property
     def source(self):
         return self.nets[2]
+
+
+def one(device):
+    return dataclasses.replace(device, m=1)
+
+
+def chain(devices, prefix, top_net):
+    """The devices of a series stack from the top net down."""
+    members = {name: device for name, device in devices.items() if name.split(".")[0] == prefix}
+    ordered, net = [], top_net
+    while members:
+        found = [name for name, device in members.items() if device.drain == net]
+        if len(found) != 1:
+            raise SystemExit(f"{prefix} is no single series stack below {top_net}")
+        device = members.pop(found[0])
+        ordered.append(device)
+        net = device.source
+    return ordered
+
+
+def stack_top(devices, prefix):
+    members = [device for name, device in devices.items() if name.split(".")[0] == prefix]
+    heads = {device.drain for device in members} - {device.source for device in members}
+    if len(heads) != 1:
+        raise SystemExit(f"{prefix} has no single top net")
+    return heads.pop()
 
 
 def read_lines(path):
@@ -320,6 +347,23 @@ def make_finger(canvas, device, width, x, y, nets=None):
                for box, net in zip(boxes, [source, drain])]
     gates = [(dy + box.left, dy + box.right) for box in shapes(cell, canvas, "poly")]
     return Mos(device, x, y, active.height(), active.width(), columns, gates, gate, nets is not None)
+
+
+def series(canvas, devices, x, y, drain_first=False):
+    """Upright PCells left to right from (x, y), each sharing a diffusion column with the one before; returns
+    them and the x at which a next one would start."""
+    parts = []
+    for device in devices:
+        parts.append(make_mos(canvas, one(device), x, y, drain_first=drain_first))
+        x = parts[-1].columns[1].x - (parts[-1].columns[0].x - parts[-1].left)
+    return parts, x
+
+
+def widen_inner(canvas, parts):
+    """Metal1 over each shared diffusion column, which is too small for M1.d on its own."""
+    for part in parts[1:]:
+        column = part.columns[0]
+        canvas.rect("m1", column.x - 0.15, column.y0 - 0.02, column.x + 0.15, column.y1 + 0.02)
 
 
 def finger_width(device):
