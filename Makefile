@@ -96,7 +96,8 @@ plots: setup
 
 # the drawn leaves, with a Python that has the klayout module; dac8 and bias_trim are simulated as Magic's
 # netlists with their exactly parallel devices merged, and a leaf that does not match its schematic is left
-# with no netlist, so that signoff's lvs names the fault
+# with no netlist, so that signoff's lvs names the fault; bias_trim's couplings under 0.1 fF, all between
+# bias lines, lie on vss, since their thousands of entries tripled the solver's factor time
 PYTHON_EXE ?= /opt/eda/bin/python3
 
 .PHONY: layout layout-plot
@@ -110,7 +111,7 @@ layout:
 	test ! -f build/extracted/dac8.spice || python3 layout/merge.py build/extracted/dac8.spice build/extracted/dac8.merged.spice
 	rm -f build/extracted/bias_trim.spice build/extracted/bias_trim.merged.spice
 	signoff extract signoff/bias_trim.toml bias_trim -D merged= || echo "bias_trim does not match its schematic: no extraction" >&2
-	test ! -f build/extracted/bias_trim.spice || python3 layout/merge.py build/extracted/bias_trim.spice build/extracted/bias_trim.merged.spice
+	test ! -f build/extracted/bias_trim.spice || python3 layout/merge.py build/extracted/bias_trim.spice build/extracted/bias_trim.merged.spice --lump 0.1f --ground vss
 
 layout-plot: layout
 	$(PYTHON_EXE) layout/plot.py build/gds/csa_core.gds doc/plots/csa_core_layout.png

@@ -8,13 +8,14 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import klayout.db as db  # noqa: E402
 
 from drawing import (  # noqa: E402
-    CONT, MIM_MARGIN, PAD, VIA4_CLEAR, WIRE, Canvas, active_box, chain, interleave, make_mim, main, mos_cell, one,
-    ptap_column, shapes, stack_top,
+    CONT, PAD, PIN, WIRE, Canvas, active_box, chain, interleave, make_mim, main, mos_cell, one, ptap_column, shapes,
+    stack_top,
 )
 
 TOP = "bias_trim"
 SCHEMATICS = ["cells/bias_trim.spice"]
 OUTPUT = "build/gds/bias_trim.gds"
+TEXT = (63, 0)
 
 ROW_GAP = 0.22       # active to active between rows of a column, over Act.b
 TIE_GAP = 1.20       # active to active between columns, a tie in the middle
@@ -63,6 +64,13 @@ def unit(canvas, device, levels):
     strips = shapes(pcell, canvas, "m1")
     (poly,) = shapes(pcell, canvas, "poly")
     stride = (strips[1].left + strips[1].right - strips[0].left - strips[0].right) / 2
+    # Magic takes every text and pin shape of thirteen thousand PCells for a label, which doubles its
+    # extraction time, so the units place a copy without them
+    pcell = canvas.layout.cell(canvas.layout.convert_cell_to_static(pcell.cell_index()))
+    for layer in canvas.layout.layer_indexes():
+        info = canvas.layout.get_info(layer)
+        if info.datatype == PIN or (info.layer, info.datatype) == TEXT:
+            pcell.shapes(layer).clear()
     name = f"unit_{device.kind}_{device.w:.2f}_{device.l:.2f}_{levels}".replace(".", "p")
     cell = canvas.layout.create_cell(name)
     for k in range(levels):
@@ -75,6 +83,9 @@ def unit(canvas, device, levels):
 
 
 # columns of rows whose diffusion columns are joined by vertical Metal1 straps
+
+class Gap(list):
+    """A row with no unit, over which the straps run on with the nets given."""
 
 @dataclasses.dataclass
 class Segment:
@@ -119,6 +130,7 @@ def draw_column(canvas, device, rows, x, y, gate, bars=("top",), tie=None, ties=
     reach the ties at ties[0] and ties[1]. The gates end in a poly bar with contacts on the sides given.
     """
     used = [nets for nets in rows if nets is not None]
+    drawn = [nets is not None and not isinstance(nets, Gap) for nets in rows]
     levels = len(used[0]) - 1
     if any(len(nets) != levels + 1 for nets in used):
         raise SystemExit(f"the rows of {gate}'s column differ in length")
@@ -128,9 +140,9 @@ def draw_column(canvas, device, rows, x, y, gate, bars=("top",), tie=None, ties=
     row = 0
     while row < len(rows):
         last = row
-        while rows[row] is not None and last + 1 < len(rows) and rows[last + 1] is not None:
+        while drawn[row] and last + 1 < len(rows) and drawn[last + 1]:
             last += 1
-        if rows[row] is not None:
+        if drawn[row]:
             canvas.top.insert(db.DCellInstArray(geometry.cell.cell_index(), db.DTrans(x, column.row_y(row)),
                                                 db.DVector(0, pitch), db.DVector(0, 0), last - row + 1, 1))
         row = last + 1
@@ -166,7 +178,7 @@ def draw_column(canvas, device, rows, x, y, gate, bars=("top",), tie=None, ties=
         segment.joined = [segment]
     for row, nets in enumerate(rows):
         k = 0
-        while nets is not None and k < levels:
+        while drawn[row] and k < levels:
             last = k
             while last < levels and nets[last + 1] == nets[k]:
                 last += 1
@@ -193,7 +205,7 @@ def draw_column(canvas, device, rows, x, y, gate, bars=("top",), tie=None, ties=
         left, right = centres[0] - 0.13, centres[-1] + 0.13
         # a diode's end terminal rises into the bar
         for k in (0, levels):
-            if rows[edge_row] is not None and rows[edge_row][k] == gate:
+            if drawn[edge_row] and rows[edge_row][k] == gate:
                 at = x + geometry.terminal(k)
                 canvas.rect("m1", at - 0.08, min(edge, middle), at + 0.08, max(edge, middle))
                 left, right = min(left, at - 0.08), max(right, at + 0.08)
@@ -361,13 +373,23 @@ def centred(pieces, size):
     return column + [None] * (size - len(column))
 
 
+def spread(nets, count, rows):
+    """A piece of count units over at least rows rows, the units evenly apart and the straps running on between."""
+    if count >= rows:
+        return [(nets, count)]
+    at = {round(index * (rows - 1) / max(1, count - 1)) for index in range(count)}
+    return [(nets if row in at else Gap(nets), 1) for row in range(rows)]
+
+
 def plain_columns(stack, size):
-    """A stack in pairs of columns on either side of the centre, each piece in the middle of its column."""
+    """A stack in pairs of columns on either side of the centre, each piece in the middle of its column and at
+    least twice as tall as its terminals are many, so that its lines find tracks."""
     pairs = max(1, math.ceil(stack.units / (2 * size)))
     left, right = split((stack.units + 1) // 2, pairs), split(stack.units // 2, pairs)
     nets, device = stack.nets(), stack.devices[0]
-    return [(Slot(stack.name, device, centred([(nets, a)], size)), Slot(stack.name, device, centred([(nets, b)], size)))
-            for a, b in zip(left, right)]
+    tall = 2 * len(nets)
+    return [(Slot(stack.name, device, centred(spread(nets, a, tall), size)),
+             Slot(stack.name, device, centred(spread(nets, b, tall), size))) for a, b in zip(left, right)]
 
 
 def string_columns(string, size, centre):
@@ -459,6 +481,7 @@ def draw(devices, ports):
     """The cell, drawn once to learn how many channel tracks it uses and again with that many."""
     _, used = build(devices, ports, CHANNEL)
     canvas, _ = build(devices, ports, used)
+    canvas.layout.cleanup()
     return canvas
 
 

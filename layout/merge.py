@@ -1,3 +1,4 @@
+import argparse
 import re
 import sys
 from pathlib import Path
@@ -73,6 +74,16 @@ class Group:
         return " ".join(words)
 
 
+class Grounded:
+    """One net's capacitance to ground: its capacitors to ground and its small couplings, added up."""
+
+    def __init__(self, name, net, ground):
+        self.name, self.net, self.ground, self.value = name, net, ground, 0.0
+
+    def render(self, where):
+        return f"{self.name} {self.net} {self.ground} {self.value:.6g}"
+
+
 def device(words, where):
     """The merge key and parameters of a MOS line, or None for a device that is kept as it is."""
     count = next((index for index, word in enumerate(words) if "=" in word), len(words))
@@ -107,9 +118,15 @@ def device(words, where):
     return (tuple(nets), model, size, others, junctions), params
 
 
-def merge(path):
-    """Magic's netlist with every set of exactly parallel MOS devices as one instance."""
-    output, inside, groups, subcircuits = [], None, {}, 0
+def merge(path, lump=None, ground=None):
+    """Magic's netlist with every set of exactly parallel MOS devices as one instance.
+
+    With lump, a coupling capacitor below lump farads leaves its place and adds its value to ground at both
+    its nets, so that each net keeps its total capacitance, and each net's capacitors to ground become one.
+    """
+    if (lump is None) != (ground is None):
+        raise MergeError("lumping needs both a threshold and a ground net")
+    output, inside, groups, subcircuits, grounded, names = [], None, {}, 0, {}, set()
     for index, line in read_lines(path):
         where = f"{path}:{index}"
         if line.startswith("*"):
@@ -122,6 +139,8 @@ def merge(path):
                 raise MergeError(f"{where}: a .subckt inside {inside}")
             if len(words) < 2:
                 raise MergeError(f"{where}: a .subckt with no name")
+            if ground is not None and ground not in [word.lower() for word in words[2:]]:
+                raise MergeError(f"{where}: {ground} is no port of {words[1]}")
             inside, groups, subcircuits = words[1], {}, subcircuits + 1
             output.append(" ".join(words))
         elif head == ".ends":
@@ -136,9 +155,19 @@ def merge(path):
         elif head[0] == "c":
             if len(words) < 4 or "=" in "".join(words[:3]):
                 raise MergeError(f"{where}: a capacitor needs two nets and a value")
-            number(words[3], where)
-            output.append(" ".join(words))
+            value = number(words[3], where)
+            names.add(head)
+            nets = [net.lower() for net in words[1:3]]
+            if lump is None or nets[0] == nets[1] or (ground not in nets and value >= lump):
+                output.append(" ".join(words))
+                continue
+            for net in [net for net in nets if net != ground] or nets[:1]:
+                if (inside, net) not in grounded:
+                    grounded[inside, net] = Grounded(f"Cground{len(grounded)}", net, ground)
+                    output.append((grounded[inside, net], where))
+                grounded[inside, net].value += value
         elif head[0] in "xm":
+            names.add(head)
             key, params = device(words, where)
             if key is None:
                 output.append(" ".join(words))
@@ -153,17 +182,22 @@ def merge(path):
         raise MergeError(f"{path}: subcircuit {inside} is never closed by .ends")
     if not subcircuits:
         raise MergeError(f"{path}: no subcircuit")
+    if clash := sorted(names & {item.name.lower() for item in grounded.values()}):
+        raise MergeError(f"{path}: {clash[0]} is already an element's name")
     return "\n".join(item if isinstance(item, str) else item[0].render(item[1]) for item in output) + "\n"
 
 
 def main(argv=None):
-    args = sys.argv[1:] if argv is None else argv
-    if len(args) != 2:
-        print("usage: python3 layout/merge.py INPUT OUTPUT", file=sys.stderr)
-        return 2
-    source, target = args
+    parser = argparse.ArgumentParser(prog="python3 layout/merge.py", description="Merge exactly parallel devices.")
+    parser.add_argument("source", metavar="INPUT")
+    parser.add_argument("target", metavar="OUTPUT")
+    parser.add_argument("--lump", metavar="FARADS", help="lay couplings below this on ground, such as 0.1f")
+    parser.add_argument("--ground", metavar="NET", help="the ground net for --lump")
+    args = parser.parse_args(argv)
+    source, target = args.source, args.target
     try:
-        text = merge(source)
+        lump = None if args.lump is None else number(args.lump, "--lump")
+        text = merge(source, lump, None if args.ground is None else args.ground.lower())
     except MergeError as error:
         Path(target).unlink(missing_ok=True)
         print(f"merge: {error}", file=sys.stderr)

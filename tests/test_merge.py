@@ -116,3 +116,45 @@ def test_command_refuses_and_leaves_no_output(tmp_path):
     assert result.returncode == 1
     assert "not a number" in result.stderr
     assert not output.exists()
+
+
+def test_small_couplings_are_laid_on_ground_at_both_ends():
+    merged = elements(merge.merge(CASES / "merge_lump.spice", lump=1e-16, ground="vss"))
+    assert list(merged) == ["X0", "Cground0", "Cground1", "C1"]
+    assert merged["Cground0"][0][:2] == ["a", "vss"]
+    assert float(merged["Cground0"][0][2]) == pytest.approx(3.5e-16)
+    assert merged["Cground1"][0][:2] == ["b", "vss"]
+    assert float(merged["Cground1"][0][2]) == pytest.approx(1.05e-15)
+    assert merged["C1"][0] == ["a", "b", "3e-16"]
+
+
+def test_lumping_keeps_each_net_s_capacitance():
+    def totals(text):
+        found = {}
+        for nets, _ in elements(text).values():
+            if len(nets) == 3:
+                for net in nets[:2]:
+                    found[net] = found.get(net, 0.0) + float(nets[2])
+        return found
+    before = totals((CASES / "merge_lump.spice").read_text())
+    after = totals(merge.merge(CASES / "merge_lump.spice", lump=1e-16, ground="vss"))
+    for net in ("a", "b"):
+        assert after[net] == pytest.approx(before[net])
+
+
+@pytest.mark.parametrize("case, lump, ground, message", [
+    ("merge_lump.spice", 1e-16, "gnd", "gnd is no port"),
+    ("merge_lump.spice", 1e-16, None, "both a threshold and a ground"),
+    ("merge_lump_clash.spice", 1e-16, "vss", "already an element's name"),
+])
+def test_lumping_refuses_what_it_cannot_place(case, lump, ground, message):
+    with pytest.raises(merge.MergeError, match=message):
+        merge.merge(CASES / case, lump=lump, ground=ground)
+
+
+def test_command_lumps_on_request(tmp_path):
+    output = tmp_path / "lumped.merged.spice"
+    result = subprocess.run([sys.executable, str(ROOT / "layout/merge.py"), str(CASES / "merge_lump.spice"),
+                             str(output), "--lump", "0.1f", "--ground", "vss"], capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    assert output.read_text() == merge.merge(CASES / "merge_lump.spice", lump=1e-16, ground="vss")
