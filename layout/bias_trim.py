@@ -113,17 +113,20 @@ class Column:
     def right(self):
         return self.x + self.geometry.length
 
+    edge: float = 0.0    # the top row's upper active edge
+
     @property
     def top(self):
-        return self.y + (len(self.rows) - 1) * self.pitch + self.geometry.height
+        return self.edge
 
     def row_y(self, row):
         return self.y + row * self.pitch
 
 
-def draw_column(canvas, device, rows, x, y, gate, bars=("top",), tie=None, ties=(None, None), pitch=None):
-    """Rows of equal units whose terminals carry the nets given, None for an empty row, with the gates of every
-    row joined.
+def draw_column(canvas, device, rows, x, y, gate, bars=("top",), tie=None, ties=(None, None), pitch=None,
+                sizes=None):
+    """Rows of units whose terminals carry the nets given, None for an empty row, with the gates of every row
+    joined; sizes gives a row's own device where it differs from device's width.
 
     A strap joins a terminal over consecutive rows on one net, and a bar joins the terminals of a row that are
     on one net, which makes the devices between them shorted dummies. Terminals on the tie net at either end
@@ -135,20 +138,24 @@ def draw_column(canvas, device, rows, x, y, gate, bars=("top",), tie=None, ties=
     if any(len(nets) != levels + 1 for nets in used):
         raise SystemExit(f"the rows of {gate}'s column differ in length")
     geometry = unit(canvas, device, levels)
-    pitch = pitch or round(geometry.height + ROW_GAP, 2)
+    each = [unit(canvas, size or device, levels) for size in (sizes or [None] * len(rows))]
+    if any((g.stride, g.strip, g.gate) != (geometry.stride, geometry.strip, geometry.gate) for g in each):
+        raise SystemExit(f"the rows of {gate}'s column differ in more than their width")
+    pitch = pitch or round(max(g.height for g in each) + ROW_GAP, 2)
     column = Column(x, y, geometry, rows, pitch, [], {})
+    column.edge = column.row_y(len(rows) - 1) + each[-1].height
     row = 0
     while row < len(rows):
         last = row
-        while drawn[row] and last + 1 < len(rows) and drawn[last + 1]:
+        while drawn[row] and last + 1 < len(rows) and drawn[last + 1] and each[last + 1] is each[row]:
             last += 1
         if drawn[row]:
-            canvas.top.insert(db.DCellInstArray(geometry.cell.cell_index(), db.DTrans(x, column.row_y(row)),
+            canvas.top.insert(db.DCellInstArray(each[row].cell.cell_index(), db.DTrans(x, column.row_y(row)),
                                                 db.DVector(0, pitch), db.DVector(0, 0), last - row + 1, 1))
         row = last + 1
     for k in range(levels):
         x0, x1 = geometry.gate_span(k)
-        canvas.rect("poly", x + x0, y + geometry.poly_low, x + x1, column.row_y(len(rows) - 1) + geometry.poly_high)
+        canvas.rect("poly", x + x0, y + each[0].poly_low, x + x1, column.row_y(len(rows) - 1) + each[-1].poly_high)
 
     # straps, and bars across a row's terminals on one net
     for k in range(levels + 1):
@@ -162,12 +169,12 @@ def draw_column(canvas, device, rows, x, y, gate, bars=("top",), tie=None, ties=
             last = row
             while last + 1 < len(rows) and rows[last + 1] is not None and rows[last + 1][k] == net:
                 last += 1
-            y0, y1 = column.row_y(row) + geometry.strip_low, column.row_y(last) + geometry.strip_high
+            y0, y1 = column.row_y(row) + each[row].strip_low, column.row_y(last) + each[last].strip_high
             canvas.rect("m1", at - 0.08, y0, at + 0.08, y1)
             if (y1 - y0) * 0.16 < 0.09 and not (0 < k and rows[row][k - 1] == net or
                                                k < levels and rows[row][k + 1] == net):
-                # a short strip alone is under M1.d
-                canvas.rect("m1", at - 0.15, y0 - 0.02, at + 0.15, max(y1 + 0.02, y0 + 0.34))
+                # a short strip alone is under M1.d, so it grows sideways, clear of the rows above and below
+                canvas.rect("m1", at - 0.18, y0 - 0.02, at + 0.18, y1 + 0.02)
             column.segments.append(Segment(net, at, y0, y1, row, last, k))
             if tie and net == tie and k in (0, levels):
                 edge = ties[0] if k == 0 else ties[1]
@@ -183,8 +190,8 @@ def draw_column(canvas, device, rows, x, y, gate, bars=("top",), tie=None, ties=
             while last < levels and nets[last + 1] == nets[k]:
                 last += 1
             if last > k:
-                canvas.rect("m1", x + geometry.terminal(k) - 0.08, column.row_y(row) + geometry.strip_low,
-                            x + geometry.terminal(last) + 0.08, column.row_y(row) + geometry.strip_high)
+                canvas.rect("m1", x + geometry.terminal(k) - 0.08, column.row_y(row) + each[row].strip_low,
+                            x + geometry.terminal(last) + 0.08, column.row_y(row) + each[row].strip_high)
                 members = [s for s in column.segments if k <= s.terminal <= last and s.low <= row <= s.high]
                 group = list({id(s): s for member in members for s in member.joined}.values())
                 for member in group:
@@ -194,7 +201,7 @@ def draw_column(canvas, device, rows, x, y, gate, bars=("top",), tie=None, ties=
     for side in bars:
         edge_row = len(rows) - 1 if side == "top" else 0
         sign = 1 if side == "top" else -1
-        edge = column.row_y(edge_row) + (geometry.height if side == "top" else 0.0)
+        edge = column.row_y(edge_row) + (each[edge_row].height if side == "top" else 0.0)
         # poly bar off the active area by Gat.d, its contacts past Cnt.e and their Metal1 past M1.b
         middle = edge + sign * 0.33
         centres = [x + sum(geometry.gate_span(k)) / 2 for k in range(levels)]
@@ -283,6 +290,22 @@ def assign(lines, tracks, spacing=0.5):
     return found
 
 
+def line_groups(net, found):
+    """The straps of a net in groups that one line at a common height can join, each group holding the
+    tallest strap, through which the lines meet; returns (group, lowest, highest) for each."""
+    anchor = max(found, key=lambda segment: (segment.y1 - segment.y0, -segment.x))
+    groups, group, low, high = [], [anchor], anchor.y0, anchor.y1
+    for segment in sorted((s for s in found if s is not anchor), key=lambda s: (s.y0 + s.y1, s.x)):
+        if min(high, segment.y1) - max(low, segment.y0) < 0.6:
+            groups.append((group, low, high))
+            group, low, high = [anchor], anchor.y0, anchor.y1
+        if min(high, segment.y1) - max(low, segment.y0) < 0.6:
+            raise SystemExit(f"the straps of {net} at x = {anchor.x:.2f} and {segment.x:.2f} um share no height")
+        group.append(segment)
+        low, high = max(low, segment.y0), min(high, segment.y1)
+    return groups + [(group, low, high)]
+
+
 class Risers:
     """Metal3 runs, kept apart by their Metal3 spacing."""
 
@@ -358,8 +381,12 @@ def split(total, parts):
 class Slot:
     label: str
     device: object       # the unit's size
-    rows: list           # nets for each array row, None for a dummy
+    rows: list           # nets for each array row, None for an empty one
     gate: str = None
+    sizes: list = None   # a row's own device where another group's units fill it
+
+    def __post_init__(self):
+        self.sizes = self.sizes or [None] * len(self.rows)
 
 
 def centred(pieces, size):
@@ -390,6 +417,42 @@ def plain_columns(stack, size):
     tall = 2 * len(nets)
     return [(Slot(stack.name, device, centred(spread(nets, a, tall), size)),
              Slot(stack.name, device, centred(spread(nets, b, tall), size))) for a, b in zip(left, right)]
+
+
+def fill(stack, groups, centre, size):
+    """The diode's units in the free rows at the ends of the other groups' columns, each free end of a pair
+    filled as far as its mirror image through the centre is, and the rest in pairs of full columns. A filled
+    end holds at least as many rows as the stack has terminals, so that its lines find tracks."""
+    def free(slot, side):
+        rows = slot.rows if side == "bottom" else slot.rows[::-1]
+        return next((index for index, nets in enumerate(rows) if nets is not None), len(rows))
+
+    ends = [((a, "top"), (b, "bottom")) for pairs in groups.values() for a, b in pairs]
+    ends += [((a, "bottom"), (b, "top")) for pairs in groups.values() for a, b in pairs]
+    ends.append(((centre, "top"), (centre, "bottom")))
+    least = len(stack.nets())
+    room = sorted(((min(free(*one), free(*other)), one, other) for one, other in ends), key=lambda item: -item[0])
+    room = [item for item in room if item[0] >= least]
+    pairs = max(1, math.ceil((stack.units - 2 * sum(rows for rows, _, _ in room)) / (2 * size)))
+    left = stack.units - 2 * pairs * size
+    if left < 0 or left % 2:
+        raise SystemExit(f"{stack.name}: {stack.units} units do not fill pairs of columns and even ends")
+    half, nets = left // 2, stack.nets()
+    for rows, one, other in room:
+        take = min(rows, half)
+        if 0 < half - take < least:
+            take = half - least
+        if take < least:
+            continue
+        for slot, side in (one, other):
+            span = range(size - take, size) if side == "top" else range(take)
+            for row in span:
+                slot.rows[row], slot.sizes[row] = nets, stack.devices[0]
+        half -= take
+    if half:
+        raise SystemExit(f"{stack.name}: {half * 2} units find no free rows")
+    return [(Slot(stack.name, stack.devices[0], [nets] * size), Slot(stack.name, stack.devices[0], [nets] * size))
+            for _ in range(pairs)]
 
 
 def string_columns(string, size, centre):
@@ -446,9 +509,20 @@ class Block:
     column: Column = None
 
 
-def block(label, stacks):
-    """Stacks of one size on one gate, one a row, the first at the bottom."""
-    rows = [stack.nets() for stack in stacks for _ in range(stack.units)]
+def folded(stack, top_first):
+    """A stack's rows when it is folded in two at its middle net, which stays on one strap: the top net's half
+    in the lower row, or the bottom net's."""
+    nets = stack.nets()
+    if len(nets) % 2 == 0:
+        raise SystemExit(f"{stack.name}: an odd number of levels has no middle net to fold at")
+    middle = len(nets) // 2
+    upper, lower = nets[:middle + 1], nets[middle:][::-1]
+    return [upper, lower] if top_first else [lower, upper]
+
+
+def block(label, stacks, rows=None):
+    """Stacks of one size on one gate, one a row, the first at the bottom, or in the rows given."""
+    rows = rows or [stack.nets() for stack in stacks for _ in range(stack.units)]
     sizes = {(device.w, device.l, device.model) for stack in stacks for device in stack.devices}
     gates = {device.gate for stack in stacks for device in stack.devices}
     if len(sizes) != 1 or len(gates) != 1:
@@ -531,8 +605,9 @@ def build(devices, ports, channel_tracks):
     # columns: the smallest string in the centre, pairs of every other group spread outwards from it
     size = max(string[0].units for string in trim_strings)
     centre = string_columns(trim_strings[0], size, True)
-    groups = {stack.name: plain_columns(stack, size) for stack in plain}
+    groups = {stack.name: plain_columns(stack, size) for stack in plain if stack is not diode}
     groups.update({string[0].name: string_columns(string, size, False) for string in trim_strings[1:]})
+    groups[diode.name] = fill(diode, groups, centre, size)
     left, right, taken = [], [], dict.fromkeys(groups, 0)
     for name in interleave({name: len(pairs) for name, pairs in groups.items()}):
         a, b = groups[name][taken[name]]
@@ -553,7 +628,7 @@ def build(devices, ports, channel_tracks):
     for slot in slots:
         column = draw_column(canvas, slot.device, slot.rows, x, 0.0, slot.gate or bias, bars=("top", "bottom"),
                              tie=vss, ties=(x - TIE_GAP / 2, x + unit(canvas, slot.device, levels_of(slot)).length
-                                            + TIE_GAP / 2), pitch=pitch)
+                                            + TIE_GAP / 2), pitch=pitch, sizes=slot.sizes)
         columns.append(column)
         for side, edge in (("top", column.top), ("bottom", column.y)):
             bands[side].append(end_dummy(canvas, slot.device, levels_of(slot), x, edge, side))
@@ -595,20 +670,23 @@ def build(devices, ports, channel_tracks):
         for segment in column.segments:
             if segment.net != vss and segment is max(segment.joined, key=lambda s: (s.y1 - s.y0, -s.terminal)):
                 segments.setdefault(segment.net, []).append(segment)
-    wanted = {}
+    wanted, members = {}, {}
     for net, found in segments.items():
         if len(found) > 1 or net in risers:
-            xs = [segment.x for segment in found] + ([risers[net]] if net in risers else [])
-            low = max(segment.y0 for segment in found) + 0.2
-            high = min(segment.y1 for segment in found) - 0.2
-            wanted[net] = (min(xs) - END, max(xs) + END, low, high)
+            for index, (group, low, high) in enumerate(line_groups(net, found)):
+                xs = [segment.x for segment in group] + ([risers[net]] if net in risers and index == 0 else [])
+                wanted[net, index] = (min(xs) - END, max(xs) + END, low + 0.2, high - 0.2)
+                members[net, index] = group
     tracks = [pitch + 0.25 + TRACK * index for index in range(int((size * pitch - 0.25) / TRACK))]
-    lines = assign(wanted, tracks)
-    for net, y in lines.items():
-        x0, x1, _, _ = wanted[net]
+    heights = assign(wanted, tracks)
+    lines = {}
+    for (net, index), y in heights.items():
+        x0, x1, _, _ = wanted[net, index]
         canvas.hwire("m2", x0, x1, y)
-        for segment in segments[net]:
+        for segment in members[net, index]:
             strap_via(canvas, segment.x, y)
+        if index == 0:
+            lines[net] = y
 
     # the risers: the bias's joins its gate lines and its line only, the others go on up to the channel
     metal3 = Risers()
@@ -778,11 +856,13 @@ def periphery(devices, stacks, switches, vdd):
         return [stacks[name] if name in stacks else Stack(name, [devices[name]]) for name in names]
 
     diode, output = devices["XP2D"], devices["XP2O"]
+    triodes = series_of(devices, ["XCPTA", "XCPTB"])
     pmos = [
         block("follower replica", named("XRSF")),
-        block("load and cascode replicas", named("XSCN", "XRBP")),
+        block("load and cascode replicas", named("XSCN", "XRBP"),
+              folded(stacks["XSCN"], False) + folded(stacks["XRBP"], True)),
         block("pmos cascode bias", named("XRCP")),
-        block("pmos cascode triodes", [series_of(devices, ["XCPTA", "XCPTB"])]),
+        block("pmos cascode triodes", [triodes], folded(triodes, True)),
         Block("second stage", diode, second_stage(diode, output, vdd), diode.gate, [diode, output]),
         block("second stage cascode", named("XP2OC")),
     ]
