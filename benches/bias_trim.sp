@@ -19,9 +19,9 @@ rtrim4 vdd trim4 1k
 XM3 m3d vbp vdd vdd sg13_lv_pmos w=4u l=4u
 vm3 m3d 0 {vdd-0.35}
 
-* the other lines drive the gates they drive in the channel: the load cascode M4, the input cascode M2,
-* the follower's source and the DAC's 259 unit stacks, each at its working voltages, and each line
-* carries its wire from channel_wires
+* the other lines carry the gates they drive in the channel, each at its working voltages: the load
+* cascode M4, the input cascode M2, the follower's source and the DAC's 259 unit stacks, and every line
+* its wire from channel_wires
 XM4 m4d vcp m4s vdd sg13_lv_pmos w=4u l=1u
 vm4s m4s 0 {vdd-0.35}
 vm4d m4d 0 0.3
@@ -43,7 +43,7 @@ cw_vbn_dac vbn_dac 0 2f
 .save v(vdd) v(vbp) v(vcp) v(vcn) v(vbp_sf) v(vbn_dac) v(m3d) i(vm3) v(iref)
 .control
 set num_threads=1
-* a failed operating point leaves no vectors, and a stale one would not hold the load at its Vsd
+* the figure prints only when the operating point holds the load copy at its Vsd
 op
 let held = abs(v(vdd) - v(m3d) - 0.35) lt 1e-3
 if held and i(vm3) gt 0

@@ -30,9 +30,9 @@ Block diagram
     trim0..trim4              | vbn_dac
     dac0..dac7, dac_test --- dac8 --- tail_a, tail_b (Ip each) or idac_mon
 
-csa_amp and krum_fb form csa_core. csa_core, dac8 and pmos_sf are drawn and
-signed off on their extractions. bias_trim is still a schematic, and the wires
-between the leaves are estimated.
+csa_amp and krum_fb form csa_core. csa_core, dac8, pmos_sf and bias_trim are
+drawn and signed off on their extractions, and the wires between the leaves
+are estimated.
 
 Pins
 ----
@@ -570,7 +570,7 @@ transistors' (187, 135 and 207 ns).
 Layout
 ------
 
-Three leaves are drawn by klayout.db scripts with the kit's PCells and signed
+Four leaves are drawn by klayout.db scripts with the kit's PCells and signed
 off on their extractions by their own configurations, each with DRC, LVS and a
 bench of the leaf alone.
 
@@ -598,6 +598,11 @@ bench of the leaf alone.
      - gain at 1 MHz, at least 0.991
      - 4.2 fF
      - signoff/pmos_sf.toml
+   * - bias_trim
+     - 10,897 um2
+     - current of an M3 copy at 0.35 V of Vsd, trim 16, 3.93 to 4.01 uA
+     - 2,620 fF
+     - signoff/bias_trim.toml
 
 In csa_core the pair MK1 and MK2 and the mirror MD and MC are each in common
 centroid. In dac8 the bit units, the two degeneration units and the two
@@ -609,13 +614,27 @@ PMOS diode and copy are ABBA. The follower of pmos_sf sits in its own n-well
 tied to out. dac8 is simulated as Magic's netlist with its exactly parallel
 devices merged into 164 instances.
 
-The three drawn leaves take 19,866 um2 together. bias_trim is not drawn yet,
-and its schematic holds about 13,000 unit gates, so the channel will be larger
-still. Against common pixel pitches the drawn leaves alone need a pixel of
-about 141 um square: they fit a 172 um pixel (29,584 um2) with 67 % of its
-area, and not a 110 um pixel (12,100 um2) or a 55 um one (3,025 um2). dac8
-takes 95 % of the drawn area, most of it the 255 unit stacks that its
-matching needs.
+In bias_trim the reference diode, the 52 fixed units, the five trim strings
+and the three replica sinks share one array of 0.3 um unit columns whose
+series levels are joined on vertical Metal1 straps and across the columns on
+Metal2 lines. The smallest trim string stands in the centre column, and every
+other group stands in pairs of columns mirrored through the centre with its
+pieces centred in height. The diode fills the free ends of the other groups'
+columns point for point about the centre and keeps three pairs of full
+columns. Each trim string runs its stacks one above the other, turned from
+stack to stack so that each junction stays on one strap. A dummy row on vss
+lies beyond the gate bars at both ends of every column, and a dummy column at
+either end of the array. The cascodes stand in their own columns at the left,
+the replicas, the second stage, the DAC reference and its follower in blocks
+above the array, and the 0.95 pF filter capacitor lies over the array.
+bias_trim is simulated as Magic's netlist with its exactly parallel devices
+merged into 321 instances and its couplings under 0.1 fF laid on vss.
+
+The four drawn leaves take 30,763 um2 together. Against common pixel pitches
+they need a pixel of about 175 um square, so they do not fit a 172 um pixel
+(29,584 um2), a 110 um pixel (12,100 um2) or a 55 um one (3,025 um2). dac8
+takes 61 % of the drawn area, most of it the 255 unit stacks that its
+matching needs, and bias_trim 35 %, most of it its 13,000 unit gates.
 
 .. figure:: plots/csa_core_layout.png
 
@@ -629,6 +648,11 @@ matching needs.
 .. figure:: plots/pmos_sf_layout.png
 
    The drawn pmos_sf.
+
+.. figure:: plots/bias_trim_layout.png
+
+   The drawn bias_trim, the unit array below with the cascodes at its left
+   and the filter capacitor over it, and the blocks and trim switches above.
 
 Supply step and start-up
 ------------------------
@@ -682,5 +706,5 @@ missed. These targets of the design review are not met.
      - 250 ns
      - 292 ns (``make crossings``)
 
-bias_trim is not drawn, the macro is not assembled, and the test injection,
-the low-gain range and the radiation-tolerant layout are not built.
+The macro is not assembled, and the test injection, the low-gain range and
+the radiation-tolerant layout are not built.

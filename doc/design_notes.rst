@@ -540,3 +540,44 @@ stopped with an error, which counts as no catch. The bench now prints the
 model's gain and its return over the whole record in that case and leaves out
 the peaking time, so model_charge_gain still judges the fault (11.5 mV at
 ff_hot in a patched copy).
+
+Shorted dummies on the bias line
+--------------------------------
+
+The first drawing of bias_trim ran each column's gate poly through its dummy
+rows, whose diffusion sat on vss, and shorted the spare fingers of part-filled
+cascode rows onto their last terminal. Signoff's LVS drops only dummies whose
+four terminals share one net, so these stood as extra devices on nb and iref,
+and bias_trim did not match its schematic (``signoff extract
+signoff/bias_trim.toml bias_trim``). Every dummy of bias_trim now lies wholly on
+vss: a row beyond each column's gate bar, with its own poly bar, and a column at
+either end of the array. Rows a group leaves free stay empty, and each cascode
+is drawn in rows of as many fingers as divide its count, so no row is part
+filled.
+
+Diode units at the trim width
+-----------------------------
+
+The diode's units that fill the free ends of the trim strings' columns were
+first drawn at those columns' 0.31 um. LVS passed, since the width it compares
+after merging parallel devices moved by well under its 1 %, but the diode's
+ratio to the fixed units did not hold. A count of the merged extraction's
+devices by nets, width and length against the schematic found it. Each row of
+a column is now drawn at its own device's size.
+
+Pulse run slowed by the drawn bias
+----------------------------------
+
+With bias_trim simulated as its merged extraction the pulse run at ss_cold took
+44 to 63 s, against 26 to 33 s with its schematic in the same minutes
+(``signoff sim signoff/livenc.toml pulse --corner ss_cold --samples 0 -j 3``).
+Two causes added up. Before every run signoff extracts bias_trim with Magic,
+which took 10 s while each of the thirteen thousand PCells carried its text
+and pin shapes, and 6 s without them. And the merged netlist kept 3,747
+capacitors, 3,455 of them couplings between its nets, which gave the solver a
+factor time of 5.9 s in one run against 1.0 s with the schematic. The units now
+place copies of the PCells without their text and pin shapes, and the merge
+lays bias_trim's couplings under 0.1 fF on vss at both their nets
+(``--lump 0.1f --ground vss``), which keeps each net's total capacitance and
+leaves 843 of the drawn cell's 3,897 capacitors. The factor time fell to 1.5 s
+and the run to 32 to 37 s, against 22 to 29 s with the schematic.

@@ -189,10 +189,11 @@ or run that covers it.
        drawn, since the model then sees the extraction and the schematic
        patch only breaks LVS. A fault judged by charge_gain alone runs only
        the pulse bench.
-     - The model fault sits in bias_trim, which stays schematic. The load
-       replica's sink is given 9 units instead of 97, so the amplifier runs
-       far below its current and both the transistor gain and the model gain
-       fall under 16 mV. The model bench prints its own gain under the
+     - The model fault sits in bias_trim, whose drawing reads every count
+       from its schematic, so the fault reaches the rebuilt extraction. The
+       load replica's sink is given 9 units instead of 97, so the amplifier
+       runs far below its current and both the transistor gain and the model
+       gain fall under 16 mV. The model bench prints its own gain under the
        project's row model_charge_gain (at least 16 mV).
      - The two [[fault]] entries load_replica_sink_transistors (charge_gain)
        and load_replica_sink_model (model_charge_gain) of
@@ -267,7 +268,10 @@ or run that covers it.
        schematic does, and layout/merge.py merges the exactly parallel
        devices of Magic's netlist into m instances with every capacitor
        kept. signoff signs dac8 off on that netlist (142 instances), in
-       signoff/dac8.toml and signoff/livenc.toml.
+       signoff/dac8.toml and signoff/livenc.toml. bias_trim is drawn the
+       same way and signed off on its merged netlist (321 instances of
+       14,591 devices), whose couplings under 0.1 fF lie on vss at both
+       their nets.
      - tests/test_merge.py, the pex and lvs checks of signoff/dac8.toml, and
        the pulse run time at ss_cold from ``make timing``, recorded in the
        README.
@@ -277,7 +281,9 @@ or run that covers it.
        old layout in the fault copy.
      - The degeneration-bias fault changes cells/dac8.spice and
        layout/dac8.py alike and rebuilds with ``make layout``. The
-       load-replica fault patches bias_trim, which is not drawn yet.
+       load-replica fault patches bias_trim's schematic, from which
+       layout/bias_trim.py draws every count, and rebuilds with
+       ``make layout``.
      - The [[fault]] entries of signoff/livenc.toml, and the layout fault of
        signoff/dac8.toml (a unit tapped on its neighbour's drain, caught by
        lvs).

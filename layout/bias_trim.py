@@ -23,7 +23,6 @@ FINGERS = 8          # cascode fingers in a row, as long as a sink unit
 TRACK = 0.50         # Metal2 line pitch over the array and in the channel
 END = 0.15           # a wire runs this far past the via at its end, for the endcap rules
 SIDE_PITCH = 0.60    # Metal3 risers beside the array
-BLOCK_GAP = 1.60     # between the blocks above the channel, ties included
 WELL_GAP = 3.00      # from the n-well's blocks to the next substrate block
 CHANNEL = 40         # Metal2 tracks between the array and the blocks above it, at most
 
@@ -379,7 +378,6 @@ def split(total, parts):
 
 @dataclasses.dataclass
 class Slot:
-    label: str
     device: object       # the unit's size
     rows: list           # nets for each array row, None for an empty one
     gate: str = None
@@ -415,8 +413,8 @@ def plain_columns(stack, size):
     left, right = split((stack.units + 1) // 2, pairs), split(stack.units // 2, pairs)
     nets, device = stack.nets(), stack.devices[0]
     tall = 2 * len(nets)
-    return [(Slot(stack.name, device, centred(spread(nets, a, tall), size)),
-             Slot(stack.name, device, centred(spread(nets, b, tall), size))) for a, b in zip(left, right)]
+    return [(Slot(device, centred(spread(nets, a, tall), size)),
+             Slot(device, centred(spread(nets, b, tall), size))) for a, b in zip(left, right)]
 
 
 def fill(stack, groups, centre, size):
@@ -451,7 +449,7 @@ def fill(stack, groups, centre, size):
         half -= take
     if half:
         raise SystemExit(f"{stack.name}: {half * 2} units find no free rows")
-    return [(Slot(stack.name, stack.devices[0], [nets] * size), Slot(stack.name, stack.devices[0], [nets] * size))
+    return [(Slot(stack.devices[0], [nets] * size), Slot(stack.devices[0], [nets] * size))
             for _ in range(pairs)]
 
 
@@ -467,15 +465,15 @@ def string_columns(string, size, centre):
         raise SystemExit(f"{name}: a stack of {units} units is taller than the array")
     pieces = [(stack.nets(flipped=index % 2 == 1), units) for index, stack in enumerate(string)]
     if centre:
-        return Slot(name, device, centred(pieces, size))
+        return Slot(device, centred(pieces, size))
     per = min(len(string) // 2, size // units)
     if per == 0 or len(string) % (2 * per):
         raise SystemExit(f"{name}: {len(string)} stacks of {units} units do not split into pairs of columns")
     columns = [pieces[start:start + per] for start in range(0, len(pieces), per)]
     half = len(columns) // 2
     # the right half runs bottom up, so that the junction across the centre meets at one height
-    left = [Slot(name, device, centred(column, size)) for column in columns[:half]]
-    right = [Slot(name, device, centred(column[::-1], size)) for column in columns[half:]]
+    left = [Slot(device, centred(column, size)) for column in columns[:half]]
+    right = [Slot(device, centred(column[::-1], size)) for column in columns[half:]]
     return list(zip(left[::-1], right))
 
 
@@ -561,7 +559,7 @@ def draw(devices, ports):
 
 def build(devices, ports, channel_tracks):
     canvas = Canvas(TOP)
-    iref, trims, vbp, vcp, vcn, vbp_sf, vbn_dac, vdd, vss = ports[0], ports[1:6], *ports[6:]
+    trims, vdd, vss = ports[1:6], ports[-2], ports[-1]
     stacks = stacks_of(devices)
     singles = {name: device for name, device in devices.items() if "." not in name}
 
@@ -614,11 +612,11 @@ def build(devices, ports, channel_tracks):
         taken[name] += 1
         left.insert(0, a)
         right.append(b)
-    cascade = [Slot("cascodes", device, rows, cascode_gate) for device in cascodes
+    cascade = [Slot(device, rows, cascode_gate) for device in cascodes
                for rows in cascode_columns(device, size)]
     dummy = [[vss] * (FINGERS + 1)] * size
-    slots = [Slot("dummy", diode.devices[0], dummy, vss)] + cascade + left + [centre] + right
-    slots.append(Slot("dummy", diode.devices[0], dummy, vss))
+    slots = [Slot(diode.devices[0], dummy, vss)] + cascade + left + [centre] + right
+    slots.append(Slot(diode.devices[0], dummy, vss))
 
     # the array, its columns between substrate ties, a dummy row beyond the gate bars at either end
     heights = {active_box(mos_cell(canvas, slot.device, slot.device.w), canvas).height() for slot in slots}

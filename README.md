@@ -11,8 +11,7 @@ degeneration device between them that keeps the feedback damped at every code.
 A cascoded bias mirror with a 5-bit trim divides a 1 uA reference down to the
 DAC's 1 nA unit, and a PMOS source follower drives the next stage. The channel
 draws under 10 uW. The core of amplifier and feedback (csa_core), the DAC
-(dac8) and the follower (pmos_sf) are drawn. The bias mirror (bias_trim) is
-not drawn yet.
+(dac8), the follower (pmos_sf) and the bias mirror (bias_trim) are drawn.
 
 ```
                          vref_k
@@ -86,9 +85,14 @@ and a bench of the leaf alone):
 | csa_core | signoff/csa_core.toml | 1000 electrons return within 1000 ns | 202 ns at ff_hot | 967 um2 | 63 fF |
 | dac8 | signoff/dac8.toml | code 20 less code 0, 15 to 25 nA | 20.7 to 21.1 nA | 18,830 um2 | 2,979 fF |
 | pmos_sf | signoff/pmos_sf.toml | gain at 1 MHz, at least 0.9 | 0.991 at ss_cold | 69.4 um2 | 4.2 fF |
+| bias_trim | signoff/bias_trim.toml | current of an M3 copy at 0.35 V of Vsd, 3.6 to 4.4 uA | 3.93 to 4.01 uA | 10,897 um2 | 2,620 fF |
 
 Magic's extraction of dac8 holds 2,681 devices, 562 of them shorted dummies,
-which the merge turns into 164 instances with every capacitor kept.
+which the merge turns into 164 instances with every capacitor kept. That of
+bias_trim holds 14,591 devices, 1,519 of them shorted dummies, which the merge
+turns into 321 instances. Its couplings under 0.1 fF, all between bias lines,
+lie on vss at both their nets (`--lump 0.1f --ground vss`), which keeps each
+net's capacitance and leaves 843 of its 3,897 capacitors.
 
 `make crossings` runs the pulse, the rest points and the margins at the
 crossings. At ff with resistors and capacitors wcs, 1.14 V and 70 C the pulse
@@ -104,8 +108,9 @@ each corner, fits model/ to them and compares the charge gains. The planted
 faults are caught in the same run: the degeneration bias drawn on the wrong
 node in dac8's schematic and drawing alike (function_typical, rebuilt with
 `make layout`), and the load replica's sink in bias_trim with 9 units instead
-of 97 (charge_gain and model_charge_gain, both at ff_hot, where the gain falls
-to about 10 mV on the transistors and in the model). The layout faults are MK1
+of 97, which layout/bias_trim.py draws from the patched schematic (charge_gain
+and model_charge_gain, both at ff_hot, rebuilt with `make layout`, where the
+gain falls to about 10 mV on the transistors and in the model). The layout faults are MK1
 and MK2's drains exchanged in csa_core and a bit unit tapped on its
 neighbour's drain in dac8, each caught by its leaf's lvs.
 
@@ -143,9 +148,11 @@ Run the tests:
 make test
 ```
 
-`make layout` draws csa_core, pmos_sf and dac8 into build/gds/, extracts dac8
-and merges its extraction into build/extracted/dac8.merged.spice, and
-`make layout-plot` also renders the three leaves' pictures in doc/plots/. `make signoff` runs the whole
+`make layout` draws csa_core, pmos_sf, dac8 and bias_trim into build/gds/,
+extracts dac8 and bias_trim and merges their extractions into
+build/extracted/dac8.merged.spice and build/extracted/bias_trim.merged.spice
+(about 25 s), and `make layout-plot` also renders the four leaves' pictures in
+doc/plots/. `make signoff` runs the whole
 sign-off of the channel, `make timing` runs each bench once at ss_cold and prints
 its wall time, and `make crossings` runs the short benches at the crossings of
 the ranges outside CI. `make records` runs the long records on the model with
@@ -176,7 +183,7 @@ python3 -m trim.trim readings.txt
 | benches/ | ngspice decks, the sensor model in lib/, the measurement scripts, hand benches of single blocks in blocks/, the records' configuration in records/ |
 | trim/ | the trim procedure and the trim bench |
 | model/ | the channel model, its bench, the long records and their plots |
-| layout/ | the drawing scripts of csa_core, dac8 and pmos_sf with their shared helpers, the merge of parallel devices in Magic's extraction, and the picture script |
+| layout/ | the drawing scripts of csa_core, dac8, pmos_sf and bias_trim with their shared helpers, the merge of parallel devices in Magic's extraction, and the picture script |
 | signoff/ | livenc.toml, one configuration for each drawn leaf, the copied limits and the pending list |
 | tests/ | pytest tests, their inputs in cases/ and the planted faults in faults/ |
 | doc/ | datasheet, design review, design notes and plots |
