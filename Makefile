@@ -94,9 +94,9 @@ noise-breakdown: setup layout
 plots: setup
 	$(PYTHON) -m model.plots $(RECORDS)/curves.json doc/plots
 
-# the drawn leaves, with a Python that has the klayout module; dac8 is simulated as Magic's netlist
-# with its exactly parallel devices merged, and a dac8 that does not match its schematic is left with
-# no netlist, so that signoff's lvs names the fault
+# the drawn leaves and then the macro, with a Python that has the klayout module; dac8 and the macro are
+# simulated as Magic's netlist with its exactly parallel devices merged, and a cell that does not match
+# its schematic is left with no netlist, so that signoff's lvs names the fault
 PYTHON_EXE ?= /opt/eda/bin/python3
 
 .PHONY: layout layout-plot
@@ -107,11 +107,17 @@ layout:
 	rm -f build/extracted/dac8.spice build/extracted/dac8.merged.spice
 	signoff extract signoff/dac8.toml dac8 -D merged= || echo "dac8 does not match its schematic: no extraction" >&2
 	test ! -f build/extracted/dac8.spice || python3 layout/merge.py build/extracted/dac8.spice build/extracted/dac8.merged.spice
+	$(PYTHON_EXE) layout/livenc_macro.py
+	rm -f build/extracted/livenc_macro.spice build/extracted/livenc_macro.merged.spice
+	signoff extract signoff/livenc_macro.toml livenc_macro -D merged= || echo "livenc_macro does not match its schematic: no extraction" >&2
+	test ! -f build/extracted/livenc_macro.spice || python3 layout/merge.py build/extracted/livenc_macro.spice \
+		build/extracted/livenc_macro.merged.spice
 
 layout-plot: layout
 	$(PYTHON_EXE) layout/plot.py build/gds/csa_core.gds doc/plots/csa_core_layout.png
 	$(PYTHON_EXE) layout/plot.py build/gds/pmos_sf.gds doc/plots/pmos_sf_layout.png --width 400
 	$(PYTHON_EXE) layout/plot.py build/gds/dac8.gds doc/plots/dac8_layout.png --width 1200
+	$(PYTHON_EXE) layout/plot.py build/gds/livenc_macro.gds doc/plots/livenc_macro_layout.png --width 1000
 
 clean:
 	rm -rf build
