@@ -307,7 +307,7 @@ def supply(canvas, core, follower, dac, vdd_y, vss_y):
     # dac8: vss off its corner onto the vss rail under it, vdd up on Metal5 from its well tie
     pin = dac.pin("vss")[1]
     x = pin.center().x
-    run(canvas, "m1", [(x, pin.center().y), (x, vss_y)], 0.30)
+    run(canvas, "m1", [(x, pin.center().y), (x, vss_y)], 2 * pin.width())
     stack(canvas, x, vss_y, "m1", "m5")
     x = canvas.edge.right - 1.0
     stack(canvas, x, vss_y, PIN_METAL, "m5")
@@ -319,7 +319,7 @@ def supply(canvas, core, follower, dac, vdd_y, vss_y):
     # the follower's comes round the core's left side on Metal5
     pin = core.pin("vss")[1]
     x, line_y = pin.center().x, core.box.bottom - 1.5
-    run(canvas, "m1", [(x, pin.center().y), (x, line_y)], 0.30)
+    run(canvas, "m1", [(x, pin.center().y), (x, line_y)], pin.width())
     stack(canvas, x, line_y, "m1", "m5")
     run(canvas, "m5", [(x, line_y), (x, vss_y)], STRAP)
     pin = follower.pin("vss")[1].center()
@@ -352,11 +352,11 @@ def side(box, outline):
 
 
 def bias_routes(canvas, bias, dac, bundle, bias_ends, lanes, vdd_y, vss_y):
-    """bias_trim's pins on its side facing dac8, each up onto a track of its own under the vss rail.
+    """bias_trim's pins, all on its side facing dac8, each up onto a track of its own under the vss rail.
 
-    The tracks run on Metal3: iref and the trim bits to the nearer edge, and left the biases to lanes that
-    climb on Metal2 beside dac8 to their tracks over the core, vbn_dac into dac8's pin and vdd on Metal4 up
-    to its rail. vss rises straight into its rail.
+    The tracks run on Metal3. iref and the trim bits run to the nearer edge, the biases left to lanes that
+    climb on Metal2 beside dac8 to their tracks over the core, and vbn_dac to a lane into dac8's pin. vdd
+    takes the lowest track on Metal4 and a lane up to its rail, and vss rises straight into its rail.
     """
     pins = dict(bias.pins)
     unfacing = [net for net, (metal, box) in pins.items() if side(box, bias.box) != "north"]
@@ -370,13 +370,13 @@ def bias_routes(canvas, bias, dac, bundle, bias_ends, lanes, vdd_y, vss_y):
         run(canvas, metal, [(pin.x, pin.y), (pin.x, exit_y)])
         if net == "vss":
             stack(canvas, pin.x, exit_y, metal, "m2")
-            run(canvas, "m2", [(pin.x, exit_y), (pin.x, vss_y)])
+            run(canvas, "m2", [(pin.x, exit_y), (pin.x, vss_y)], STRAP)
             stack(canvas, pin.x, vss_y, "m2", "m5")
             continue
         y = tracks[net]
         riser = "m4" if net == "vdd" else "m2"
         stack(canvas, pin.x, exit_y, metal, riser)
-        run(canvas, riser, [(pin.x, exit_y), (pin.x, y)])
+        run(canvas, riser, [(pin.x, exit_y), (pin.x, y)], STRAP if net == "vdd" else WIRE)
         if net == "vdd":
             x = lanes[net]
             run(canvas, "m4", [(pin.x, y), (x, y), (x, vdd_y)], STRAP)
