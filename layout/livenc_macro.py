@@ -14,6 +14,7 @@ SCHEMATIC = "cells/livenc_macro.spice"
 OUTPUT = "build/gds/livenc_macro.gds"
 
 PIN_METAL = "m3"
+BOUNDARY = (189, 4)
 PIN_LENGTH = 0.4
 RAIL = 2.0           # supply rail width
 STRAP = 1.0          # supply strap from a leaf to its rail
@@ -156,17 +157,16 @@ def climb(canvas, leaf, net, upper, reach=6.0):
 
 
 def edge_pin(canvas, net, x, y, edge, width=WIRE):
-    """A Metal3 run from (x, y) to the macro's edge, with the pin at its end."""
+    """A Metal3 run from (x, y) that ends on the macro's edge, with the pin at its end."""
+    half = width / 2
     if edge in ("top", "bottom"):
-        end = canvas.edge.top if edge == "top" else canvas.edge.bottom
-        run(canvas, PIN_METAL, [(x, y), (x, end)], width)
-        low, high = sorted((end, end - PIN_LENGTH if edge == "top" else end + PIN_LENGTH))
-        box = db.DBox(x - width / 2, low, x + width / 2, high)
+        end, inward = (canvas.edge.top, -1) if edge == "top" else (canvas.edge.bottom, 1)
+        run(canvas, PIN_METAL, [(x, y), (x, end + inward * half)], width)
+        box = db.DBox(x - half, end, x + half, end + inward * PIN_LENGTH)
     else:
-        end = canvas.edge.left if edge == "left" else canvas.edge.right
-        run(canvas, PIN_METAL, [(x, y), (end, y)], width)
-        low, high = sorted((end, end + PIN_LENGTH if edge == "left" else end - PIN_LENGTH))
-        box = db.DBox(low, y - width / 2, high, y + width / 2)
+        end, inward = (canvas.edge.left, 1) if edge == "left" else (canvas.edge.right, -1)
+        run(canvas, PIN_METAL, [(x, y), (end + inward * half, y)], width)
+        box = db.DBox(end, y - half, end + inward * PIN_LENGTH, y + half)
     canvas.pin(net, PIN_METAL, box)
 
 
@@ -299,7 +299,10 @@ def draw(canvas, ports, folder):
     supply(canvas, core, follower, dac, vdd_y, vss_y)
     bias_routes(canvas, bias, dac, bundle, bias_ends, lanes, vdd_y, vss_y)
 
+    # the outline on prBoundary, and the origin at its lower left corner
     canvas.write_pins(ports)
+    canvas.top.shapes(canvas.layout.layer(*BOUNDARY)).insert(canvas.edge)
+    canvas.top.transform(db.DTrans(db.DVector(-canvas.edge.left, -canvas.edge.bottom)))
     return canvas
 
 
