@@ -630,6 +630,142 @@ matching needs.
 
    The drawn pmos_sf.
 
+Macro
+-----
+
+layout/livenc_macro.py draws the hard macro livenc_macro from the four drawn
+leaves and reads each leaf's pins from the labels in its GDS. dac8 lies across
+the middle with bias_trim under it. csa_core sits over dac8, mirrored so that
+its input, tails and fb face right, with its tail pins 2 um left of dac8's,
+and pmos_sf sits over csa_core with its input straight above the core's
+output. The macro measures 260.8 by 194.9 um (50,830 um2). Its outline is
+drawn on prBoundary with the origin at its lower left corner.
+
+The tails rise on Metal5 from dac8's pins over its mirror tops and step apart
+first, so that their coupling stays small. The input leaves csa_core's right
+edge and rises to the top edge, away from the code bits, the trim bits and
+dac_test. bias_trim's pins all face dac8, and each runs on a track of its own
+between the two. The biases then climb on Metal2 lanes along the left side to
+tracks over csa_core. Over a leaf only Metal5 is used, and no wire passes over
+a MIM capacitor. A 2 um vdd rail runs along the top edge and a 2 um vss rail
+between dac8 and bias_trim, both on Metal5, and every leaf joins them through
+straps of 1 um.
+
+All pins are on Metal3 and end on the macro's edge, 0.4 um deep and 0.26 um
+wide, or 1 um wide for vdd and vss. A position is the pin's centre along its
+edge, from the lower left corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 20 50
+
+   * - Pin
+     - Edge
+     - Position
+   * - idac_mon, vref_k, vdd
+     - top
+     - 64.70, 66.00, 67.00 um
+   * - out, in
+     - top
+     - 95.61, 109.40 um
+   * - dac_test
+     - top
+     - 151.71 um
+   * - iref
+     - left
+     - 57.30 um
+   * - trim0 to trim4
+     - right
+     - 61.50 to 64.30 um, 0.7 um apart
+   * - vss
+     - right
+     - 67.00 um
+   * - dac0 to dac7
+     - right
+     - 73.15 to 85.75 um, 1.8 um apart
+
+The wiring between the leaves adds to each net of channel_wires what the table
+below gives. It is the net's capacitance in Magic's extraction of the macro
+less the sum over the leaves' own extractions.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 20 20 20
+
+   * - Net
+     - Macro
+     - Leaves alone
+     - Between leaves
+     - channel_wires
+   * - in
+     - 8.61 fF
+     - 6.22 fF
+     - 2.39 fF
+     - 2 fF
+   * - amp_out
+     - 14.98 fF
+     - 13.01 fF
+     - 1.96 fF
+     - 2 fF
+   * - tail_a
+     - 10.65 fF
+     - 7.52 fF
+     - 3.13 fF
+     - 1 fF
+   * - tail_b
+     - 10.81 fF
+     - 8.63 fF
+     - 2.18 fF
+     - 1 fF
+   * - deg_bias
+     - 18.99 fF
+     - 9.32 fF
+     - 9.67 fF
+     - 0.5 fF
+   * - vbp
+     - 127.8 fF
+     - 88.7 fF
+     - 39.1 fF
+     - 2 fF
+   * - vcp
+     - 95.8 fF
+     - 47.9 fF
+     - 47.9 fF
+     - 2 fF
+   * - vcn
+     - 102.9 fF
+     - 41.9 fF
+     - 61.1 fF
+     - 2 fF
+   * - vbp_sf
+     - 65.6 fF
+     - 33.3 fF
+     - 32.3 fF
+     - 2 fF
+   * - vbn_dac
+     - 659.4 fF
+     - 634.7 fF
+     - 24.7 fF
+     - 2 fF
+   * - out
+     - 2.31 fF
+     - 1.90 fF
+     - 0.41 fF
+     - 1.5 fF
+
+The tails carry more wire than channel_wires assumes, 2 to 3 fF each, and the
+biases far more, since they run about 230 um from bias_trim to csa_core and
+pmos_sf. The two tails end up within 0.2 fF of each other, and no quiet node
+couples to a code bit, a trim bit or dac_test by more than 0.05 fF. DRC and
+LVS of the macro pass in ``signoff run signoff/livenc_macro.toml``, which
+flattens the leaves. Magic's extraction holds 17,394 devices, which the merge
+turns into 497 instances with all 5,179 capacitors kept.
+
+.. figure:: plots/livenc_macro_layout.png
+
+   The macro, with dac8 across the middle, bias_trim under it, and csa_core
+   and pmos_sf over it.
+
 Supply step and start-up
 ------------------------
 
@@ -682,5 +818,5 @@ missed. These targets of the design review are not met.
      - 250 ns
      - 292 ns (``make crossings``)
 
-bias_trim is not drawn, the macro is not assembled, and the test injection,
-the low-gain range and the radiation-tolerant layout are not built.
+The macro's LEF abstract and its own bench are not written, and the test
+injection, the low-gain range and the radiation-tolerant layout are not built.

@@ -540,3 +540,28 @@ stopped with an error, which counts as no catch. The bench now prints the
 model's gain and its return over the whole record in that case and leaves out
 the peaking time, so model_charge_gain still judges the fault (11.5 mV at
 ff_hot in a patched copy).
+
+Follower input on a long run in the macro
+-----------------------------------------
+
+The macro's first floor plan put pmos_sf beside csa_core, so amp_out ran from
+the core's output across the top of the core and down to the follower's input,
+about 60 um with fb's riser. Magic's extraction of the macro (``signoff
+extract signoff/livenc_macro.toml livenc_macro``, with a stand-in for
+bias_trim, which amp_out does not reach) gave amp_out 20.1 fF against 13.0 fF
+on the leaves' own extractions. The macro added 7.1 fF where channel_wires
+estimates 2 fF, on the node whose rise sets the margin at code 255, 4.5 deg
+above its limit. pmos_sf now sits over csa_core with its input straight above
+the core's output, and fb's riser joins that run over the bias tracks. The
+wiring on amp_out is 2.0 fF.
+
+Tails coupled side by side over dac8
+------------------------------------
+
+The tails first rose on Metal5 straight up from dac8's pins, 1 um apart over
+the mirror tops. The coupling between them came to 5.0 fF in the macro's
+extraction against 2.4 fF on the leaves alone, and it bridges the degeneration
+device that keeps the split tails apart. The tails now step apart before they
+rise, the inner one to just clear of csa_core's lead capacitors and the outer
+one 3 um the other way, and the coupling is 2.9 fF. The longer outer run also
+evens out the two loads, 10.7 fF on tail_a and 10.8 fF on tail_b in all.

@@ -90,6 +90,12 @@ and a bench of the leaf alone):
 Magic's extraction of dac8 holds 2,681 devices, 562 of them shorted dummies,
 which the merge turns into 164 instances with every capacitor kept.
 
+The macro livenc_macro (signoff/livenc_macro.toml) places and wires the four
+drawn leaves. It measures 260.8 by 194.9 um (50,830 um2) and passes DRC and
+LVS. Magic's extraction of it holds 17,394 devices, which the merge turns into
+497 instances with every capacitor kept. Its function row waits for the
+macro's bench.
+
 `make crossings` runs the pulse, the rest points and the margins at the
 crossings. At ff with resistors and capacitors wcs, 1.14 V and 70 C the pulse
 returns in 246 ns with 0.47 mV of undershoot and the margin at codes 120 and
@@ -107,7 +113,8 @@ node in dac8's schematic and drawing alike (function_typical, rebuilt with
 of 97 (charge_gain and model_charge_gain, both at ff_hot, where the gain falls
 to about 10 mV on the transistors and in the model). The layout faults are MK1
 and MK2's drains exchanged in csa_core and a bit unit tapped on its
-neighbour's drain in dac8, each caught by its leaf's lvs.
+neighbour's drain in dac8, each caught by its leaf's lvs, and the labels of
+vref_k and idac_mon exchanged at the macro's edge, caught by the macro's lvs.
 
 Over 100 mismatch samples (`make trim-record`, doc/records/trim_record.txt)
 the LSB error after trim is at most 2.05 % at tt, 3.69 % at ss_cold and 4.23 %
@@ -144,8 +151,10 @@ make test
 ```
 
 `make layout` draws csa_core, pmos_sf and dac8 into build/gds/, extracts dac8
-and merges its extraction into build/extracted/dac8.merged.spice, and
-`make layout-plot` also renders the three leaves' pictures in doc/plots/. `make signoff` runs the whole
+and merges its extraction into build/extracted/dac8.merged.spice, then draws
+the macro livenc_macro from the leaves' GDS files, bias_trim's included, and
+extracts and merges it in the same way. `make layout-plot` also renders the
+leaves' and the macro's pictures in doc/plots/. `make signoff` runs the whole
 sign-off of the channel, `make timing` runs each bench once at ss_cold and prints
 its wall time, and `make crossings` runs the short benches at the crossings of
 the ranges outside CI. `make records` runs the long records on the model with
@@ -176,7 +185,7 @@ python3 -m trim.trim readings.txt
 | benches/ | ngspice decks, the sensor model in lib/, the measurement scripts, hand benches of single blocks in blocks/, the records' configuration in records/ |
 | trim/ | the trim procedure and the trim bench |
 | model/ | the channel model, its bench, the long records and their plots |
-| layout/ | the drawing scripts of csa_core, dac8 and pmos_sf with their shared helpers, the merge of parallel devices in Magic's extraction, and the picture script |
+| layout/ | the drawing scripts of csa_core, dac8 and pmos_sf with their shared helpers, the macro's placement and wiring of the drawn leaves, the merge of parallel devices in Magic's extraction, and the picture script |
 | signoff/ | livenc.toml, one configuration for each drawn leaf, the copied limits and the pending list |
 | tests/ | pytest tests, their inputs in cases/ and the planted faults in faults/ |
 | doc/ | datasheet, design review, design notes and plots |
