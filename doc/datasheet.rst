@@ -698,14 +698,14 @@ less the sum over the leaves' own extractions.
      - Between leaves
      - channel_wires
    * - in
-     - 8.61 fF
+     - 8.60 fF
      - 6.22 fF
-     - 2.39 fF
+     - 2.38 fF
      - 2 fF
    * - amp_out
-     - 14.98 fF
+     - 15.00 fF
      - 13.01 fF
-     - 1.96 fF
+     - 1.99 fF
      - 2 fF
    * - tail_a
      - 10.65 fF
@@ -748,18 +748,19 @@ less the sum over the leaves' own extractions.
      - 24.7 fF
      - 2 fF
    * - out
-     - 2.31 fF
+     - 2.30 fF
      - 1.90 fF
-     - 0.41 fF
+     - 0.40 fF
      - 1.5 fF
 
 The tails carry more wire than channel_wires assumes, 2 to 3 fF each, and the
 biases far more, since they run about 230 um from bias_trim to csa_core and
-pmos_sf. The two tails end up within 0.2 fF of each other, and no quiet node
-couples to a code bit, a trim bit or dac_test by more than 0.05 fF. DRC and
-LVS of the macro pass in ``signoff run signoff/livenc_macro.toml``, which
-flattens the leaves. Magic's extraction holds 17,394 devices, which the merge
-turns into 497 instances with all 5,179 capacitors kept.
+pmos_sf. The two tails end up within 0.2 fF of each other. The macro's wiring
+adds no coupling from a code bit, a trim bit or dac_test to in, amp_out, the
+tails or the biases, and 0.05 fF from dac_test to deg_bias. DRC and LVS of the
+macro pass in ``signoff run signoff/livenc_macro.toml``, which flattens the
+leaves. Magic's extraction holds 17,394 devices, which the merge turns into 497
+instances with all 5,179 capacitors kept.
 
 .. figure:: plots/livenc_macro_layout.png
 
