@@ -177,7 +177,7 @@ def draw(canvas, ports, folder):
     dac = place(canvas, "dac8", folder, identity)
     tail_a, tail_b = dac.centre("tail_a"), dac.centre("tail_b")
 
-    # csa_core mirrored, so that its input, tails and fb face right, its tails just left of dac8's
+    # csa_core mirrored, its input, tails and fb facing right, its tails just left of dac8's
     mirrored = db.DTrans(db.DTrans.M90, 0, 0)
     core_right = min(tail_a.x, tail_b.x) - TAIL_REACH
     core_bottom = dac.box.top + CORE_RISE
@@ -185,8 +185,7 @@ def draw(canvas, ports, folder):
                  moved("csa_core", folder, mirrored,
                        lambda box, pins: (core_right - box.right, core_bottom - box.bottom)))
 
-    # bias_trim under dac8, left sides level, its pins facing dac8 across a gap that holds a track for each
-    # and the vss rail; lanes left of both take its lines up
+    # bias_trim under dac8, across a gap with a track for each pin and the vss rail
     bias_box, bias_pins = read_pins("bias_trim", folder)
     facing = [net for net, (metal, box) in bias_pins.items() if side(box, bias_box) == "north" and net != "vss"]
     gap = 0.8 + TRACK * len(facing) + 1.0 + RAIL + 0.6
@@ -194,8 +193,7 @@ def draw(canvas, ports, folder):
                  moved("bias_trim", folder, identity,
                        lambda box, pins: (dac.box.left - box.left, dac.box.bottom - gap - box.top)))
 
-    # the biases on Metal3 above the core, the leftmost pin on the lowest track and vbp_sf on the highest,
-    # fb's Metal4 run above them, and the follower over it with its input straight above the core's output
+    # bias tracks over the core, fb's run above them, and the follower with its input over the core's output
     tracks_low = core.box.top + 0.8
     bundle = {net: tracks_low + TRACK * index for index, net in enumerate(("vbp", "vcp", "vcn", "vbp_sf"))}
     fb_y = bundle["vbp_sf"] + TRACK
@@ -204,7 +202,7 @@ def draw(canvas, ports, folder):
                      moved("pmos_sf", folder, identity,
                            lambda box, pins: (out.x - pins["in"][1].center().x, fb_y + 0.8 - box.bottom)))
 
-    # macro edges: pins on Metal3, the vdd rail on Metal5 along the top and the vss rail under dac8
+    # edges and rails
     lanes = {net: dac.box.left - 1.0 - LANE * index for index, net in
              enumerate(("vbn_dac", "vbp", "vcp", "vcn", "vbp_sf", "vdd"))}
     top = follower.box.top + 0.6 + RAIL + 0.4
@@ -216,8 +214,8 @@ def draw(canvas, ports, folder):
     canvas.hwire("m5", left, right, vdd_y, RAIL)
     canvas.hwire("m5", left, right, vss_y, RAIL)
 
-    # tails: up from dac8 on Metal5 over its mirror tops, then across to the core's edge; they first step
-    # apart, since their coupling bypasses the degeneration device, which also evens out their loads
+    # tails up from dac8 on Metal5 and across to the core's edge. They step apart first, since their coupling
+    # bypasses the degeneration device, and the longer outer run evens out their loads.
     inner, outer = sorted(("tail_a", "tail_b"), key=lambda net: dac.centre(net).x)
     risers = {inner: core.box.right + TAIL_CLEAR, outer: dac.centre(outer).x + TAIL_SPREAD}
     for net in (inner, outer):
@@ -227,28 +225,27 @@ def draw(canvas, ports, folder):
         stack(canvas, x, end.y, "m2", "m5")
         run(canvas, core.pin(net)[0], [(x, end.y), (end.x, end.y)])
 
-    # input: out of the core's edge past the tails, then up to the top edge
+    # input out past the tails and up to the top edge
     start = core.centre("in")
     input_x = core.box.right + INPUT_REACH
     run(canvas, "m2", [(start.x, start.y), (input_x, start.y)])
     stack(canvas, input_x, start.y, "m2", PIN_METAL)
     edge_pin(canvas, "in", input_x, start.y, "top")
 
-    # amp_out: straight up from the core's output into the follower's input, with fb's riser beside the core
-    # joining it over the tracks
+    # amp_out straight up into the follower, with fb's riser joining it over the tracks
     fb, follower_in = core.centre("fb"), follower.centre("in")
     riser = core.box.right + 0.7
     run(canvas, "m2", [(out.x, out.y), (out.x, follower_in.y)])
     run(canvas, "m4", [(fb.x, fb.y), (riser, fb.y), (riser, fb_y), (out.x, fb_y)])
     stack(canvas, out.x, fb_y, "m2", "m4")
 
-    # the follower's output up to the top edge
+    # follower output
     pin = follower.centre("out")
     run(canvas, "m2", [(pin.x, pin.y), (pin.x, top - 1.0)])
     stack(canvas, pin.x, top - 1.0, "m2", PIN_METAL)
     edge_pin(canvas, "out", pin.x, top - 1.0, "top")
 
-    # the biases onto their tracks, which run left to bias_trim
+    # biases onto their tracks
     for net, leaf in (("vbp", core), ("vcp", core), ("vcn", core), ("vbp_sf", follower)):
         pin = leaf.centre(net)
         run(canvas, "m2", [(pin.x, pin.y), (pin.x, bundle[net])])
@@ -256,7 +253,7 @@ def draw(canvas, ports, folder):
     bias_ends = {"vbp": core.centre("vbp").x, "vcp": core.centre("vcp").x, "vcn": core.centre("vcn").x,
                  "vbp_sf": follower.centre("vbp_sf").x}
 
-    # vref_k below the core, left and up past the follower's side
+    # vref_k under the core and up its left side
     pin = core.centre("vref_k")
     low_y = core.box.bottom - 3.0
     up_x = core.box.left - SIDE["vref_k"]
@@ -266,14 +263,14 @@ def draw(canvas, ports, folder):
     stack(canvas, up_x, top - 1.0, "m2", PIN_METAL)
     edge_pin(canvas, "vref_k", up_x, top - 1.0, "top")
 
-    # idac_mon straight up from dac8's top, left of vref_k
+    # idac_mon
     pin = dac.centre("idac_mon")
     monitor_x = core.box.left - SIDE["idac_mon"]
     run(canvas, "m2", [(pin.x, pin.y), (monitor_x, pin.y), (monitor_x, top - 1.0)])
     stack(canvas, monitor_x, top - 1.0, "m2", PIN_METAL)
     edge_pin(canvas, "idac_mon", monitor_x, top - 1.0, "top")
 
-    # deg_bias from dac8 up on Metal5, left on Metal4 under the core, up into its pin
+    # deg_bias over dac8 on Metal5, under the core on Metal4
     start, end = climb(canvas, dac, "deg_bias", "m5"), core.centre("deg_bias")
     deg_y = core.box.bottom - 5.0
     run(canvas, "m5", [(start.x, start.y), (start.x, deg_y)])
@@ -282,14 +279,14 @@ def draw(canvas, ports, folder):
     stack(canvas, end.x, deg_y, "m2", "m4")
     run(canvas, "m2", [(end.x, deg_y), (end.x, end.y)])
 
-    # dac_test up on Metal5 over dac8, down to Metal3 under the vdd rail
+    # dac_test over dac8 on Metal5
     pin = climb(canvas, dac, "dac_test", "m5")
     turn = vdd_y - RAIL / 2 - 1.0
     run(canvas, "m5", [(pin.x, pin.y), (pin.x, turn)])
     stack(canvas, pin.x, turn, PIN_METAL, "m5")
     edge_pin(canvas, "dac_test", pin.x, turn, "top")
 
-    # code bits straight right from their switches to the right edge, under dac8's mirror bottoms
+    # code bits to the right edge
     for net in dac.pins:
         if net.startswith("dac") and net[3:].isdigit():
             pin = climb(canvas, dac, net, PIN_METAL)
@@ -299,7 +296,7 @@ def draw(canvas, ports, folder):
     supply(canvas, core, follower, dac, vdd_y, vss_y)
     bias_routes(canvas, bias, dac, bundle, bias_ends, lanes, vdd_y, vss_y)
 
-    # the outline on prBoundary, and the origin at its lower left corner
+    # outline, with the origin at its lower left corner
     canvas.write_pins(ports)
     canvas.top.shapes(canvas.layout.layer(*BOUNDARY)).insert(canvas.edge)
     canvas.top.transform(db.DTrans(db.DVector(-canvas.edge.left, -canvas.edge.bottom)))
@@ -307,7 +304,7 @@ def draw(canvas, ports, folder):
 
 
 def supply(canvas, core, follower, dac, vdd_y, vss_y):
-    # dac8: vss off its corner onto the vss rail under it, vdd up on Metal5 from its well tie
+    # dac8
     pin = dac.pin("vss")[1]
     x = pin.center().x
     run(canvas, "m1", [(x, pin.center().y), (x, vss_y)], 2 * pin.width())
@@ -318,8 +315,7 @@ def supply(canvas, core, follower, dac, vdd_y, vss_y):
     tie = climb(canvas, dac, "vdd", "m5")
     run(canvas, "m5", [(tie.x, tie.y), (tie.x, vdd_y)], STRAP)
 
-    # core and follower vss on one Metal4 line under the core, joined to the vss rail on Metal5 over dac8;
-    # the follower's comes round the core's left side on Metal5
+    # core and follower vss, the follower's round the core's left side
     pin = core.pin("vss")[1]
     x, line_y = pin.center().x, core.box.bottom - 1.5
     run(canvas, "m1", [(x, pin.center().y), (x, line_y)], pin.width())
@@ -333,14 +329,15 @@ def supply(canvas, core, follower, dac, vdd_y, vss_y):
     stack(canvas, side_x, line_y, "m4", "m5")
     run(canvas, "m4", [(side_x, line_y), (x, line_y)], STRAP)
 
-    # core and follower vdd up to the top rail, and the vdd pin on the core's riser
+    # core and follower vdd, with the vdd pin
     pin = core.pin("vdd")[1].center()
     x = core.box.left - SIDE["vdd"]
-    run(canvas, "m4", [(pin.x, pin.y), (x, pin.y), (x, vdd_y)])
+    run(canvas, "m4", [(pin.x, pin.y), (x, pin.y)])
+    run(canvas, "m4", [(x, pin.y), (x, vdd_y)], STRAP)
     stack(canvas, x, vdd_y, PIN_METAL, "m5")
     edge_pin(canvas, "vdd", x, vdd_y, "top", STRAP)
     pin = follower.centre("vdd")
-    run(canvas, "m2", [(pin.x, pin.y), (pin.x, vdd_y)])
+    run(canvas, "m2", [(pin.x, pin.y), (pin.x, vdd_y)], STRAP)
     stack(canvas, pin.x, vdd_y, "m2", "m5")
 
 
