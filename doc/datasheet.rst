@@ -738,9 +738,9 @@ less the sum over the leaves' own extractions.
      - 61.1 fF
      - 2 fF
    * - vbp_sf
-     - 65.6 fF
+     - 65.7 fF
      - 33.3 fF
-     - 32.3 fF
+     - 32.4 fF
      - 2 fF
    * - vbn_dac
      - 659.4 fF
@@ -748,7 +748,7 @@ less the sum over the leaves' own extractions.
      - 24.7 fF
      - 2 fF
    * - out
-     - 2.30 fF
+     - 2.29 fF
      - 1.90 fF
      - 0.40 fF
      - 1.5 fF
