@@ -79,6 +79,37 @@ def test_sides_of_a_leaf(tmp_path):
     assert json.loads(result.stdout) == {name: name for name in ("north", "east", "west", "south", "inside")}
 
 
+def test_a_via_stack_steps_along_the_wire_clear_of_other_shapes(tmp_path):
+    result = layout_python(f"""
+        leaf(Path("{tmp_path}/dac8.gds"), "dac8", [("tail_a", 10, (0.0, 2.87, 0.4, 3.13), (0.2, 3.0))])
+        canvas = macro.Canvas("top")
+        placed = macro.place(canvas, "dac8", Path("{tmp_path}"), db.DTrans())
+        placed.cell.shapes(canvas.layer("m2")).insert(db.DBox(0.0, 2.87, 10.0, 3.13))
+        canvas.rect("m3", 0.0, 2.5, 1.0, 3.5)
+        point = macro.climb(canvas, placed, "tail_a", "m3")
+        print(json.dumps([point.x, point.y]))
+    """, tmp_path)
+    assert result.returncode == 0, result.stderr
+    x, y = json.loads(result.stdout)
+    assert abs(x - 1.5) < 0.03 and abs(y - 3.0) < 1e-6
+
+
+def test_an_edge_pin_ends_on_the_edge(tmp_path):
+    result = layout_python("""
+        canvas = macro.Canvas("top")
+        canvas.edge = db.DBox(0.0, 0.0, 20.0, 10.0)
+        macro.edge_pin(canvas, "in", 5.0, 5.0, "top")
+        macro.edge_pin(canvas, "iref", 6.0, 3.0, "left")
+        wires = [shape.dbox for shape in canvas.top.shapes(canvas.layer("m3")).each()]
+        pins = {net: [box.left, box.bottom, box.right, box.top] for net, (metal, box) in canvas.pins.items()}
+        print(json.dumps({"reach": [max(box.top for box in wires), min(box.left for box in wires)], "pins": pins}))
+    """, tmp_path)
+    assert result.returncode == 0, result.stderr
+    found = json.loads(result.stdout)
+    assert found["reach"] == [10.0, 0.0]
+    assert found["pins"] == {"in": [4.87, 9.6, 5.13, 10.0], "iref": [0.0, 2.87, 0.4, 3.13]}
+
+
 def test_a_label_without_its_pin_shape_is_refused(tmp_path):
     result = layout_python(f"""
         leaf(Path("{tmp_path}/dac8.gds"), "dac8", [("tail_a", 30, None, (3.0, 3.0))])
