@@ -646,10 +646,12 @@ first, so that their coupling stays small. The input leaves csa_core's right
 edge and rises to the top edge, away from the code bits, the trim bits and
 dac_test. bias_trim's pins all face dac8, and each runs on a track of its own
 between the two. The biases then climb on Metal2 lanes along the left side to
-tracks over csa_core. Over a leaf only Metal5 is used, and no wire passes over
-a MIM capacitor. A 2 um vdd rail runs along the top edge and a 2 um vss rail
-between dac8 and bias_trim, both on Metal5, and every leaf joins them through
-straps of 1 um.
+tracks over csa_core. Wires cross a leaf only on Metal5, apart from the short
+runs into its pins and the code bits, which leave dac8 on Metal3 through its
+empty lower right corner, and no wire passes over a MIM capacitor. A 2 um vdd
+rail runs along the top edge and a 2 um vss rail between dac8 and bias_trim,
+both on Metal5. Each leaf's supply pins join them through straps of 1 um,
+after short Metal1 stubs out of the leaves' own ties.
 
 All pins are on Metal3 and end on the macro's edge, 0.4 um deep and 0.26 um
 wide, or 1 um wide for vdd and vss. A position is the pin's centre along its
