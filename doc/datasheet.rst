@@ -725,29 +725,29 @@ less the sum over the leaves' own extractions.
      - 9.67 fF
      - 0.5 fF
    * - vbp
-     - 127.8 fF
-     - 88.7 fF
-     - 39.1 fF
+     - 113.3 fF
+     - 76.8 fF
+     - 36.5 fF
      - 2 fF
    * - vcp
-     - 95.8 fF
-     - 47.9 fF
-     - 47.9 fF
+     - 89.4 fF
+     - 43.6 fF
+     - 45.8 fF
      - 2 fF
    * - vcn
-     - 102.9 fF
-     - 41.9 fF
-     - 61.1 fF
+     - 104.8 fF
+     - 48.5 fF
+     - 56.3 fF
      - 2 fF
    * - vbp_sf
      - 65.7 fF
-     - 33.3 fF
+     - 33.4 fF
      - 32.4 fF
      - 2 fF
    * - vbn_dac
-     - 659.4 fF
-     - 634.7 fF
-     - 24.7 fF
+     - 655.9 fF
+     - 635.1 fF
+     - 20.8 fF
      - 2 fF
    * - out
      - 2.29 fF
@@ -761,8 +761,8 @@ pmos_sf. The two tails end up within 0.2 fF of each other. The macro's wiring
 adds no coupling from a code bit, a trim bit or dac_test to in, amp_out, the
 tails or the biases, and 0.05 fF from dac_test to deg_bias. DRC and LVS of the
 macro pass in ``signoff run signoff/livenc_macro.toml``, which flattens the
-leaves. Magic's extraction holds 17,394 devices, which the merge turns into 497
-instances with all 5,179 capacitors kept.
+leaves. Magic's extraction holds 17,298 devices, which the merge turns into 497
+instances with all 5,312 capacitors kept.
 
 .. figure:: plots/livenc_macro_layout.png
 

@@ -92,7 +92,7 @@ which the merge turns into 164 instances with every capacitor kept.
 
 The macro livenc_macro (signoff/livenc_macro.toml) places and wires the four
 drawn leaves. It measures 260.8 by 194.9 um (50,830 um2) and passes DRC and
-LVS. Magic's extraction of it holds 17,394 devices, which the merge turns into
+LVS. Magic's extraction of it holds 17,298 devices, which the merge turns into
 497 instances with every capacitor kept. Its function row waits for the
 macro's bench.
 
