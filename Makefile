@@ -94,10 +94,11 @@ noise-breakdown: setup layout
 plots: setup
 	$(PYTHON) -m model.plots $(RECORDS)/curves.json doc/plots
 
-# the drawn leaves, with a Python that has the klayout module; dac8 and bias_trim are simulated as Magic's
-# netlists with their exactly parallel devices merged, and a leaf that does not match its schematic is left
-# with no netlist, so that signoff's lvs names the fault; bias_trim's couplings under 0.1 fF, all between
-# bias lines, lie on vss, since their thousands of entries tripled the solver's factor time
+# the drawn leaves and then the macro, with a Python that has the klayout module; dac8, bias_trim and the
+# macro are simulated as Magic's netlists with their exactly parallel devices merged, and a cell that does
+# not match its schematic is left with no netlist, so that signoff's lvs names the fault; bias_trim's
+# couplings under 0.1 fF, all between bias lines, lie on vss, since their thousands of entries tripled the
+# solver's factor time
 PYTHON_EXE ?= /opt/eda/bin/python3
 
 .PHONY: layout layout-plot
@@ -112,12 +113,18 @@ layout:
 	rm -f build/extracted/bias_trim.spice build/extracted/bias_trim.merged.spice
 	signoff extract signoff/bias_trim.toml bias_trim -D merged= || echo "bias_trim does not match its schematic: no extraction" >&2
 	test ! -f build/extracted/bias_trim.spice || python3 layout/merge.py build/extracted/bias_trim.spice build/extracted/bias_trim.merged.spice --lump 0.1f --ground vss
+	$(PYTHON_EXE) layout/livenc_macro.py
+	rm -f build/extracted/livenc_macro.spice build/extracted/livenc_macro.merged.spice
+	signoff extract signoff/livenc_macro.toml livenc_macro -D merged= || echo "livenc_macro does not match its schematic: no extraction" >&2
+	test ! -f build/extracted/livenc_macro.spice || python3 layout/merge.py build/extracted/livenc_macro.spice \
+		build/extracted/livenc_macro.merged.spice
 
 layout-plot: layout
 	$(PYTHON_EXE) layout/plot.py build/gds/csa_core.gds doc/plots/csa_core_layout.png
 	$(PYTHON_EXE) layout/plot.py build/gds/pmos_sf.gds doc/plots/pmos_sf_layout.png --width 400
 	$(PYTHON_EXE) layout/plot.py build/gds/dac8.gds doc/plots/dac8_layout.png --width 1200
 	$(PYTHON_EXE) layout/plot.py build/gds/bias_trim.gds doc/plots/bias_trim_layout.png --width 1200
+	$(PYTHON_EXE) layout/plot.py build/gds/livenc_macro.gds doc/plots/livenc_macro_layout.png --width 1000
 
 clean:
 	rm -rf build

@@ -654,6 +654,145 @@ matching needs, and bias_trim 35 %, most of it its 13,000 unit gates.
    The drawn bias_trim, the unit array below with the cascodes at its left
    and the filter capacitor over it, and the blocks and trim switches above.
 
+Macro
+-----
+
+layout/livenc_macro.py draws the hard macro livenc_macro from the four drawn
+leaves and reads each leaf's pins from the labels in its GDS. dac8 lies across
+the middle with bias_trim under it. csa_core sits over dac8, mirrored so that
+its input, tails and fb face right, with its tail pins 2 um left of dac8's,
+and pmos_sf sits over csa_core with its input straight above the core's
+output. The macro measures 260.8 by 194.9 um (50,830 um2). Its outline is
+drawn on prBoundary with the origin at its lower left corner.
+
+The tails rise on Metal5 from dac8's pins over its mirror tops and step apart
+first, so that their coupling stays small. The input leaves csa_core's right
+edge and rises to the top edge, away from the code bits, the trim bits and
+dac_test. bias_trim's pins all face dac8, and each runs on a track of its own
+between the two. The biases then climb on Metal2 lanes along the left side to
+tracks over csa_core. Wires cross a leaf only on Metal5, apart from the short
+runs into its pins and the code bits, which leave dac8 on Metal3 through its
+empty lower right corner, and no wire passes over a MIM capacitor. A 2 um vdd
+rail runs along the top edge and a 2 um vss rail between dac8 and bias_trim,
+both on Metal5. Each leaf's supply pins join them through straps of 1 um,
+after short Metal1 stubs out of the leaves' own ties.
+
+All pins are on Metal3 and end on the macro's edge, 0.4 um deep and 0.26 um
+wide, or 1 um wide for vdd and vss. A position is the pin's centre along its
+edge, from the lower left corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 20 50
+
+   * - Pin
+     - Edge
+     - Position
+   * - idac_mon, vref_k, vdd
+     - top
+     - 64.70, 66.00, 67.00 um
+   * - out, in
+     - top
+     - 95.61, 109.40 um
+   * - dac_test
+     - top
+     - 151.71 um
+   * - iref
+     - left
+     - 57.30 um
+   * - trim0 to trim4
+     - right
+     - 61.50 to 64.30 um, 0.7 um apart
+   * - vss
+     - right
+     - 67.00 um
+   * - dac0 to dac7
+     - right
+     - 73.15 to 85.75 um, 1.8 um apart
+
+The wiring between the leaves adds to each net of channel_wires what the table
+below gives. It is the net's capacitance in Magic's extraction of the macro
+less the sum over the leaves' own extractions.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 20 20 20
+
+   * - Net
+     - Macro
+     - Leaves alone
+     - Between leaves
+     - channel_wires
+   * - in
+     - 8.60 fF
+     - 6.22 fF
+     - 2.38 fF
+     - 2 fF
+   * - amp_out
+     - 15.00 fF
+     - 13.01 fF
+     - 1.99 fF
+     - 2 fF
+   * - tail_a
+     - 10.65 fF
+     - 7.52 fF
+     - 3.13 fF
+     - 1 fF
+   * - tail_b
+     - 10.81 fF
+     - 8.63 fF
+     - 2.18 fF
+     - 1 fF
+   * - deg_bias
+     - 18.99 fF
+     - 9.32 fF
+     - 9.67 fF
+     - 0.5 fF
+   * - vbp
+     - 113.3 fF
+     - 76.8 fF
+     - 36.5 fF
+     - 2 fF
+   * - vcp
+     - 89.4 fF
+     - 43.6 fF
+     - 45.8 fF
+     - 2 fF
+   * - vcn
+     - 104.8 fF
+     - 48.5 fF
+     - 56.3 fF
+     - 2 fF
+   * - vbp_sf
+     - 65.7 fF
+     - 33.4 fF
+     - 32.4 fF
+     - 2 fF
+   * - vbn_dac
+     - 655.9 fF
+     - 635.1 fF
+     - 20.8 fF
+     - 2 fF
+   * - out
+     - 2.29 fF
+     - 1.90 fF
+     - 0.40 fF
+     - 1.5 fF
+
+The tails carry more wire than channel_wires assumes, 2 to 3 fF each, and the
+biases far more, since they run about 230 um from bias_trim to csa_core and
+pmos_sf. The two tails end up within 0.2 fF of each other. The macro's wiring
+adds no coupling from a code bit, a trim bit or dac_test to in, amp_out, the
+tails or the biases, and 0.05 fF from dac_test to deg_bias. DRC and LVS of the
+macro pass in ``signoff run signoff/livenc_macro.toml``, which flattens the
+leaves. Magic's extraction holds 17,298 devices, which the merge turns into 497
+instances with all 5,312 capacitors kept.
+
+.. figure:: plots/livenc_macro_layout.png
+
+   The macro, with dac8 across the middle, bias_trim under it, and csa_core
+   and pmos_sf over it.
+
 Supply step and start-up
 ------------------------
 
@@ -706,5 +845,5 @@ missed. These targets of the design review are not met.
      - 250 ns
      - 292 ns (``make crossings``)
 
-The macro is not assembled, and the test injection, the low-gain range and
-the radiation-tolerant layout are not built.
+The test injection, the low-gain range and the radiation-tolerant layout are
+not built.

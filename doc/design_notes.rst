@@ -581,3 +581,28 @@ lays bias_trim's couplings under 0.1 fF on vss at both their nets
 (``--lump 0.1f --ground vss``), which keeps each net's total capacitance and
 leaves 843 of the drawn cell's 3,897 capacitors. The factor time fell to 1.5 s
 and the run to 32 to 37 s, against 22 to 29 s with the schematic.
+
+Follower input on a long run in the macro
+-----------------------------------------
+
+The macro's first floor plan put pmos_sf beside csa_core, so amp_out ran from
+the core's output across the top of the core and down to the follower's input,
+about 60 um with fb's riser. Magic's extraction of the macro (``signoff
+extract signoff/livenc_macro.toml livenc_macro``, with a stand-in for
+bias_trim, which amp_out does not reach) gave amp_out 20.1 fF against 13.0 fF
+on the leaves' own extractions. The macro added 7.1 fF where channel_wires
+estimates 2 fF, on the node whose rise sets the margin at code 255, 4.5 deg
+above its limit. pmos_sf now sits over csa_core with its input straight above
+the core's output, and fb's riser joins that run over the bias tracks. The
+wiring on amp_out is 2.0 fF.
+
+Tails coupled side by side over dac8
+------------------------------------
+
+The tails first rose on Metal5 straight up from dac8's pins, 1 um apart over
+the mirror tops. The coupling between them came to 5.0 fF in the macro's
+extraction against 2.4 fF on the leaves alone, and it bridges the degeneration
+device that keeps the split tails apart. The tails now step apart before they
+rise, the inner one to just clear of csa_core's lead capacitors and the outer
+one 3 um the other way, and the coupling is 2.9 fF. The longer outer run also
+evens out the two loads, 10.7 fF on tail_a and 10.8 fF on tail_b in all.
