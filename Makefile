@@ -96,7 +96,8 @@ plots: setup
 
 # the drawn leaves, with a Python that has the klayout module; dac8 is simulated as Magic's netlist
 # with its exactly parallel devices merged, and a dac8 that does not match its schematic is left with
-# no netlist, so that signoff's lvs names the fault
+# no netlist, so that signoff's lvs names the fault; the macro's LEF abstract in lef/ is written again
+# from each new drawing of the macro
 PYTHON_EXE ?= /opt/eda/bin/python3
 
 .PHONY: layout layout-plot
@@ -107,6 +108,9 @@ layout:
 	rm -f build/extracted/dac8.spice build/extracted/dac8.merged.spice
 	signoff extract signoff/dac8.toml dac8 -D merged= || echo "dac8 does not match its schematic: no extraction" >&2
 	test ! -f build/extracted/dac8.spice || python3 layout/merge.py build/extracted/dac8.spice build/extracted/dac8.merged.spice
+	if test -f build/gds/livenc_macro.gds; then \
+		$(PYTHON_EXE) layout/lef.py build/gds/livenc_macro.gds livenc_macro lef/livenc_macro.lef; \
+	else echo "livenc_macro is not drawn: lef/livenc_macro.lef not written" >&2; fi
 
 layout-plot: layout
 	$(PYTHON_EXE) layout/plot.py build/gds/csa_core.gds doc/plots/csa_core_layout.png

@@ -13,7 +13,7 @@ import measure  # noqa: E402
 from command import BenchError, environment, print_figures, run_ngspice  # noqa: E402
 
 CHANNEL = ROOT / "cells" / "livenc_channel.spice"
-FIXTURE = ROOT / "benches" / "lib" / "fixture.spice"
+SOURCES = ROOT / "benches" / "lib" / "sources.spice"
 SENSOR = ROOT / "benches" / "lib" / "cdznte.spice"
 REST = ROOT / "benches" / "lib" / "rest.spice"
 
@@ -29,10 +29,11 @@ PARAMETER_FILE = "model_parameters.json"
 
 
 def fixture(code=20):
-    text = FIXTURE.read_text().replace("$ROOT", str(ROOT))
+    """The channel and the bench sources of benches/lib/fixture.spice, at a DAC code."""
+    text = SOURCES.read_text().replace("$ROOT", str(ROOT))
     if ".param code=20 " not in text:
-        raise BenchError(f"{FIXTURE}: no code parameter")
-    return text.replace(".param code=20 ", f".param code={int(code)} ", 1)
+        raise BenchError(f"{SOURCES}: no code parameter")
+    return f".include {CHANNEL}\n" + text.replace(".param code=20 ", f".param code={int(code)} ", 1)
 
 
 def channel_instances():

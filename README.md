@@ -160,6 +160,24 @@ and ff_hot outside CI (about 28 minutes on five threads) and writes the worst
 and sigma of the LSB error after trim and the mean and sigma of the full scale
 at each corner to build/records/trim_record.txt and doc/records/trim_record.txt.
 
+Once the macro livenc_macro is drawn, `make layout` also writes its LEF
+abstract to lef/livenc_macro.lef with layout/lef.py, which takes the pins from
+the pin shapes and labels of the top cell and covers the rest of the metal and
+vias with obstructions. The same script prints a drawn cell's pin map as an RST
+table, with each pin's edge, metal and centre from the lower left corner:
+
+```
+/opt/eda/bin/python3 layout/lef.py build/gds/livenc_macro.gds livenc_macro --pin-map
+```
+
+The macro's own bench runs livenc_macro in the channel's bench sources
+(benches/lib/sources.spice) and prints the pulse figures, of which
+macro_function judges the return:
+
+```
+signoff sim signoff/livenc_macro.toml macro --corner tt --samples 0
+```
+
 Turn full-scale readings of idac_mon (code 255, trim 16) into trim codes, for
 one reading or a file of one reading a line:
 
@@ -173,11 +191,12 @@ python3 -m trim.trim readings.txt
 | folder | content |
 |---|---|
 | cells/ | one subcircuit per block, csa_core and the livenc_channel macro |
-| benches/ | ngspice decks, the sensor model in lib/, the measurement scripts, hand benches of single blocks in blocks/, the records' configuration in records/ |
+| benches/ | ngspice decks, the sensor model and the bench sources in lib/, the measurement scripts, hand benches of single blocks in blocks/, the records' configuration in records/ |
 | trim/ | the trim procedure and the trim bench |
 | model/ | the channel model, its bench, the long records and their plots |
-| layout/ | the drawing scripts of csa_core, dac8 and pmos_sf with their shared helpers, the merge of parallel devices in Magic's extraction, and the picture script |
-| signoff/ | livenc.toml, one configuration for each drawn leaf, the copied limits and the pending list |
+| layout/ | the drawing scripts of csa_core, dac8 and pmos_sf with their shared helpers, the merge of parallel devices in Magic's extraction, the LEF writer and the picture script |
+| lef/ | the macro's LEF abstract |
+| signoff/ | livenc.toml, one configuration for each drawn leaf and one for the macro, the copied limits and the pending list |
 | tests/ | pytest tests, their inputs in cases/ and the planted faults in faults/ |
 | doc/ | datasheet, design review, design notes and plots |
 
