@@ -8,7 +8,8 @@ import klayout.db as db
 DRAWING, PIN, FILLER, LABEL = 0, 2, 22, 25
 BOUNDARY = [(189, 0), (189, 4)]
 
-# layer number, and the widest gap that a wire of minimum width cannot pass at minimum spacing
+# layer number, and the least gap in which a wire or via of minimum width keeps minimum spacing;
+# narrower gaps between shapes are filled in the obstructions
 ROUTING = {
     "Metal1": (8, 0.52), "Metal2": (10, 0.62), "Metal3": (30, 0.62), "Metal4": (50, 0.62),
     "Metal5": (67, 0.62), "TopMetal1": (126, 4.92), "TopMetal2": (134, 6.00),
@@ -56,7 +57,7 @@ class Port:
 @dataclass
 class Abstract:
     name: str
-    dbu: float
+    layout: db.Layout
     boundary: db.Box
     ports: list
     obstructions: dict
@@ -115,7 +116,7 @@ def stray_pins(layout, cell):
     stray = []
     for index in layout.layer_indexes():
         info = layout.get_info(index)
-        if info.datatype not in (PIN, LABEL) or info.layer in metals or info.layer == 189:
+        if info.datatype not in (PIN, LABEL) or info.layer in metals:
             continue
         for shape in cell.shapes(index).each():
             what = f"label {shape.text_string}" if shape.is_text() else f"pin shape at {shape.dbbox()}"
@@ -197,15 +198,15 @@ def read_abstract(gds, name):
     layout, cell = open_cell(gds, name)
     boundary = boundary_of(layout, cell)
     ports = read_ports(layout, cell)
-    return Abstract(name, layout.dbu, boundary, ports, obstructions(layout, cell, ports)), layout
+    return Abstract(name, layout, boundary, ports, obstructions(layout, cell, ports))
 
 
 def rect(layout, box):
     return f"RECT {um(layout, box.left)} {um(layout, box.bottom)} {um(layout, box.right)} {um(layout, box.top)} ;"
 
 
-def lef_text(abstract, layout, source):
-    boundary = abstract.boundary
+def lef_text(abstract, source):
+    layout, boundary = abstract.layout, abstract.boundary
     lines = [
         f"# written by layout/lef.py from {source}, cell {abstract.name}",
         "VERSION 5.7 ;",
@@ -255,10 +256,10 @@ def edge_of(box, boundary):
     return touching[0] if touching else "inside"
 
 
-def pin_map(abstract, layout):
+def pin_map(abstract):
     """Each port's edge, metal and centre in um from the macro's lower left corner, in the order
     met going round the macro clockwise from its lower left corner."""
-    boundary = abstract.boundary
+    layout, boundary = abstract.layout, abstract.boundary
     rows = []
     for port in abstract.ports:
         box = port.box
@@ -270,7 +271,7 @@ def pin_map(abstract, layout):
     return [row[2:] for row in sorted(rows)]
 
 
-def pin_map_rst(abstract, layout):
+def pin_map_rst(abstract):
     lines = [
         ".. list-table::",
         "   :header-rows: 1",
@@ -282,7 +283,7 @@ def pin_map_rst(abstract, layout):
         "     - x (um)",
         "     - y (um)",
     ]
-    for net, edge, metal, x, y in pin_map(abstract, layout):
+    for net, edge, metal, x, y in pin_map(abstract):
         lines += [f"   * - {net}", f"     - {edge}", f"     - {metal}", f"     - {x:.2f}", f"     - {y:.2f}"]
     return "\n".join(lines) + "\n"
 
@@ -300,17 +301,17 @@ def main(argv=None):
         parser.error("give either an output file or --pin-map")
 
     try:
-        abstract, layout = read_abstract(args.gds, args.cell)
+        abstract = read_abstract(args.gds, args.cell)
     except LefError as error:
         print(f"lef.py: {error}", file=sys.stderr)
         return 1
 
     if args.pin_map:
-        sys.stdout.write(pin_map_rst(abstract, layout))
+        sys.stdout.write(pin_map_rst(abstract))
         return 0
     output = Path(args.output)
     output.parent.mkdir(parents=True, exist_ok=True)
-    output.write_text(lef_text(abstract, layout, args.gds))
+    output.write_text(lef_text(abstract, args.gds))
     return 0
 
 
