@@ -33,6 +33,8 @@ ROLES = {
     **{f"trim{bit}": ("INPUT", "SIGNAL") for bit in range(5)},
 }
 
+# a pin this close to an edge faces it, since wells and implants may reach past the pins
+EDGE_REACH = 2.0
 EDGES = ["left", "top", "right", "bottom", "inside"]
 
 
@@ -249,11 +251,11 @@ def lef_text(abstract, source):
 
 # pin map
 
-def edge_of(box, boundary):
-    touching = [edge for edge, meets in [
-        ("left", box.left <= boundary.left), ("top", box.top >= boundary.top),
-        ("right", box.right >= boundary.right), ("bottom", box.bottom <= boundary.bottom)] if meets]
-    return touching[0] if touching else "inside"
+def edge_of(box, boundary, reach):
+    gaps = {"left": box.left - boundary.left, "top": boundary.top - box.top,
+            "right": boundary.right - box.right, "bottom": box.bottom - boundary.bottom}
+    edge = min(gaps, key=gaps.get)
+    return edge if gaps[edge] <= reach else "inside"
 
 
 def pin_map(abstract):
@@ -263,7 +265,7 @@ def pin_map(abstract):
     rows = []
     for port in abstract.ports:
         box = port.box
-        edge = edge_of(box, boundary)
+        edge = edge_of(box, boundary, round(EDGE_REACH / layout.dbu))
         x = (box.center().x - boundary.left) * layout.dbu
         y = (box.center().y - boundary.bottom) * layout.dbu
         along = {"left": y, "top": x, "right": -y, "bottom": -x, "inside": x}[edge]

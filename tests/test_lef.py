@@ -129,14 +129,19 @@ def test_obstructions_cover_the_metal_outside_the_pins(block_lef):
 
 
 def test_pin_map(tmp_path):
-    result = run(draw(tmp_path, BLOCK), "block", "--pin-map")
+    spec = changed(shapes=[[10, 0, [8.3, 1.0, 8.7, 1.26]], [10, 2, [8.3, 1.0, 8.7, 1.26]],
+                           [10, 0, [4.0, 3.0, 4.4, 3.26]], [10, 2, [4.0, 3.0, 4.4, 3.26]]],
+                   labels=[[10, 25, "idac_mon", 8.5, 1.13], [10, 25, "vbp", 4.2, 3.13]])
+    result = run(draw(tmp_path, spec), "block", "--pin-map")
     assert result.returncode == 0, result.stderr
     assert "   * - Pin\n     - Edge\n     - Metal\n     - x (um)\n     - y (um)\n" in result.stdout
     rows = re.findall(r"\* - (\S+)\n\s+- (\S+)\n\s+- (\S+)\n\s+- (\S+)\n\s+- (\S+)\n", result.stdout)
     assert rows == [
         ("in", "left", "Metal2", "0.20", "2.63"),
         ("vdd", "top", "Metal3", "7.13", "5.80"),
+        ("idac_mon", "right", "Metal2", "9.50", "1.63"),
         ("tail_a", "bottom", "Metal4", "2.50", "0.50"),
+        ("vbp", "inside", "Metal2", "5.20", "3.63"),
     ]
 
 
