@@ -98,7 +98,7 @@ plots: setup
 # macro are simulated as Magic's netlists with their exactly parallel devices merged, and a cell that does
 # not match its schematic is left with no netlist, so that signoff's lvs names the fault; bias_trim's
 # couplings under 0.1 fF, all between bias lines, lie on vss, since their thousands of entries tripled the
-# solver's factor time
+# solver's factor time; the macro's LEF abstract in lef/ is written again from each new drawing
 PYTHON_EXE ?= /opt/eda/bin/python3
 
 .PHONY: layout layout-plot
@@ -118,6 +118,7 @@ layout:
 	signoff extract signoff/livenc_macro.toml livenc_macro -D merged= || echo "livenc_macro does not match its schematic: no extraction" >&2
 	test ! -f build/extracted/livenc_macro.spice || python3 layout/merge.py build/extracted/livenc_macro.spice \
 		build/extracted/livenc_macro.merged.spice
+	$(PYTHON_EXE) layout/lef.py build/gds/livenc_macro.gds livenc_macro lef/livenc_macro.lef
 
 layout-plot: layout
 	$(PYTHON_EXE) layout/plot.py build/gds/csa_core.gds doc/plots/csa_core_layout.png
