@@ -12,17 +12,18 @@ xwires in amp_out tail_a tail_b deg_bias vbp vcp vcn vbp_sf vbn_dac out vss chan
 
 .subckt channel_wires in amp_out tail_a tail_b deg_bias vbp vcp vcn vbp_sf vbn_dac out vss
 
-* the runs between the leaves; the wire inside each drawn leaf is extracted
-cw_in in vss 2f
-cw_amp_out amp_out vss 2f
-cw_tail_a tail_a vss 1f
-cw_tail_b tail_b vss 1f
-cw_deg_bias deg_bias vss 0.5f
-cw_vbp vbp vss 2f
-cw_vcp vcp vss 2f
-cw_vcn vcn vss 2f
-cw_vbp_sf vbp_sf vss 2f
-cw_vbn_dac vbn_dac vss 2f
-cw_out out vss 1.5f
+* the runs between the leaves, each net's capacitance in the macro's extraction less that in the
+* leaves' own; the wire inside each drawn leaf is extracted
+cw_in in vss 2.4f
+cw_amp_out amp_out vss 2.0f
+cw_tail_a tail_a vss 3.1f
+cw_tail_b tail_b vss 2.2f
+cw_deg_bias deg_bias vss 9.7f
+cw_vbp vbp vss 36.5f
+cw_vcp vcp vss 45.8f
+cw_vcn vcn vss 56.3f
+cw_vbp_sf vbp_sf vss 32.4f
+cw_vbn_dac vbn_dac vss 20.8f
+cw_out out vss 0.4f
 
 .ends channel_wires
