@@ -126,9 +126,8 @@ detector capacitance, 1 nA of leakage and 1000 electrons collected over 8 ns.
 Min and max are taken over the four corners of signoff/livenc.toml: tt (27 C,
 1.2 V), ss_cold (ss, 0 C, 1.14 V), ff_hot (ff, 70 C, 1.26 V) and
 ss_passives_bcs (ss, 0 C, 1.26 V, resistors and capacitors bcs). Typ is tt.
-The source is the channel with csa_core, dac8 and pmos_sf extracted and
-bias_trim as its schematic, from ``signoff run signoff/livenc.toml``, unless
-the row names another run.
+The source is the channel with its four leaves extracted, from
+``signoff run signoff/livenc.toml``, unless the row names another run.
 
 .. list-table::
    :header-rows: 1
@@ -141,33 +140,33 @@ the row names another run.
      - Unit
      - Limit and source
    * - Charge gain at out
-     - 19.45
-     - 20.64
-     - 22.15
+     - 19.68
+     - 20.92
+     - 22.43
      - mV
      - at least 16
    * - Peaking time, 10 % to peak
-     - 22.8
-     - 25.3
-     - 27.8
+     - 22.6
+     - 24.9
+     - 27.4
      - ns
      - at most 100
    * - Return to within 1 mV
      - 116
-     - 187
-     - 207
+     - 190
+     - 210
      - ns
      - at most 250 (return_fast)
    * - Undershoot
      - 0.31
      - 0.49
-     - 0.73
+     - 0.74
      - mV
      - at most 1
    * - ENC estimate, 1 kHz to 1 GHz
-     - 105
-     - 116
-     - 124
+     - 103
+     - 113
+     - 121
      - e rms
      - at most 250
    * - ENC, no leakage
@@ -190,14 +189,14 @@ the row names another run.
      - at most 30
    * - Baseline sigma, 30 samples
      -
-     - 3.18
+     - 3.42
      -
      - mV
      - tt, at most 5 (stretch)
    * - Deviation from a line, 1000 to 4000 e
-     - 0.43
+     - 0.41
      -
-     - 0.57
+     - 0.55
      - % FS
      - at most 2
    * - Power, excluding iref
@@ -207,21 +206,21 @@ the row names another run.
      - uW
      - tt, at most 10
    * - Phase margin at code 20, cdet 0 and 30 fF
-     - 75.9
+     - 75.1
      -
      -
      - deg
      - at least 45
    * - Phase margin at codes 120 and 255
-     - 49.5
+     - 48.6
      -
      -
      - deg
      - at least 45
    * - Start-up to within 5 mV
-     - 111
-     - 161
-     - 225
+     - 113
+     - 163
+     - 228
      - us
      - at most 500
    * - Tail current at code 255 against 255 / 20 of code 20
@@ -239,18 +238,18 @@ the row names another run.
    * - DAC LSB error after trim, 30 samples
      -
      -
-     - 3.63
+     - 3.77
      - %
      - at most 5
    * - DAC LSB error before trim, 30 samples
      -
      -
-     - 14.5
+     - 13.5
      - %
      - tt
    * - Full scale after trim, sigma of 30 samples
      -
-     - 1.58
+     - 1.69
      -
      - nA
      - tt
@@ -261,9 +260,9 @@ the row names another run.
      - %
      - 100 samples, ``make trim-record``
    * - Model charge gain against transistors
-     - 0.04
+     - 0.39
      -
-     - 0.10
+     - 0.90
      - %
      - at most 5, model bench
 

@@ -63,7 +63,7 @@ def unit(canvas, device, levels):
     strips = shapes(pcell, canvas, "m1")
     (poly,) = shapes(pcell, canvas, "poly")
     stride = (strips[1].left + strips[1].right - strips[0].left - strips[0].right) / 2
-    # Magic takes every text and pin shape of thirteen thousand PCells for a label, which doubles its
+    # Magic takes every text and pin shape of thirteen thousand PCells for a label, which nearly doubles its
     # extraction time, so the units place a copy without them
     pcell = canvas.layout.cell(canvas.layout.convert_cell_to_static(pcell.cell_index()))
     for layer in canvas.layout.layer_indexes():
@@ -245,7 +245,8 @@ def bar_via(canvas, column, side, at, metal):
     middle, _ = column.bars[side]
     sign = 1 if side == "top" else -1
     y = middle + sign * 0.065
-    canvas.rect("m1", at - 0.145, min(middle - 0.08, y + sign * 0.145), at + 0.145, max(middle + 0.08, y + sign * 0.145))
+    reach = y + sign * 0.145
+    canvas.rect("m1", at - 0.145, min(middle - 0.08, reach), at + 0.145, max(middle + 0.08, reach))
     canvas.via(at, y, "m1", metal, lower_pad=0.29, upper_pad=WIRE if metal == "m2" else None)
     return y
 
@@ -388,7 +389,7 @@ class Slot:
 
 
 def centred(pieces, size):
-    """A column of size rows with pieces of (nets, rows) one after another in its middle, dummies around."""
+    """A column of size rows with pieces of (nets, rows) one after another in its middle, empty rows around."""
     used = sum(rows for _, rows in pieces)
     if used > size:
         raise SystemExit(f"{used} rows do not fit a column of {size}")
