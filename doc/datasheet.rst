@@ -140,27 +140,27 @@ The source is the channel with its four leaves extracted, from
      - Unit
      - Limit and source
    * - Charge gain at out
-     - 19.68
-     - 20.92
-     - 22.43
+     - 19.98
+     - 21.29
+     - 22.83
      - mV
      - at least 16
    * - Peaking time, 10 % to peak
-     - 22.6
-     - 24.9
-     - 27.4
+     - 23.2
+     - 25.7
+     - 28.2
      - ns
      - at most 100
    * - Return to within 1 mV
-     - 116
+     - 117
      - 190
-     - 210
+     - 214
      - ns
      - at most 250 (return_fast)
    * - Undershoot
-     - 0.31
-     - 0.49
-     - 0.74
+     - 0.37
+     - 0.58
+     - 0.95
      - mV
      - at most 1
    * - ENC estimate, 1 kHz to 1 GHz
@@ -194,9 +194,9 @@ The source is the channel with its four leaves extracted, from
      - mV
      - tt, at most 5 (stretch)
    * - Deviation from a line, 1000 to 4000 e
-     - 0.41
+     - 0.39
      -
-     - 0.55
+     - 0.53
      - % FS
      - at most 2
    * - Power, excluding iref
@@ -206,21 +206,21 @@ The source is the channel with its four leaves extracted, from
      - uW
      - tt, at most 10
    * - Phase margin at code 20, cdet 0 and 30 fF
-     - 75.1
+     - 75.5
      -
      -
      - deg
      - at least 45
    * - Phase margin at codes 120 and 255
-     - 48.6
+     - 47.6
      -
      -
      - deg
      - at least 45
    * - Start-up to within 5 mV
      - 113
-     - 163
-     - 228
+     - 164
+     - 229
      - us
      - at most 500
    * - Tail current at code 255 against 255 / 20 of code 20
@@ -260,22 +260,29 @@ The source is the channel with its four leaves extracted, from
      - %
      - 100 samples, ``make trim-record``
    * - Model charge gain against transistors
-     - 0.39
+     - 0.56
      -
-     - 0.90
+     - 1.19
      - %
      - at most 5, model bench
 
 The ENC rows are estimates from the ``.noise`` output integrated from 1 kHz to
 1 GHz and divided by the charge gain. The ENC rows at no leakage and at 5 nA
 come from the model (Channel.enc) on the parameters of the model runs of
-``make records`` at tt, ss_cold and ff_hot, whose ENC at 1 nA is within 1 % of
-the transistors'.
+``make records`` at tt, ss_cold and ff_hot, made with bias_trim as its
+schematic, whose ENC at 1 nA was within 1 % of the transistors'.
 
 The DAC's outputs are self-cascoded, so their stacks and the wiring behind
 them hang below an inner node that barely moves, and each tail carries only
 about 2 fF of the DAC's drawn wiring. The pulse then returns without ringing
 at every corner.
+
+The records outside the sign-off, from ``make records``, ``make cdet-record``,
+``make crossings``, ``make tails-record`` and ``make noise-breakdown``, were
+made with bias_trim as its schematic and the earlier estimates of the wires
+between the leaves, and have not been run again on the drawn bias_trim. The
+sections below that quote them say so by naming their run. The trim record is
+the exception: it was run again on the drawn bias_trim.
 
 At the crossing ff, 1.26 V and 0 C, which is no corner of the sign-off,
 ``make crossings`` gives a return of 292 ns, beyond the 250 ns of the
@@ -287,7 +294,7 @@ Detector capacitance
 The rows above hold at 30 fF. With more detector capacitance the feedback
 factor falls, the rise slows and the gain falls. The figures below come from
 ``make cdet-record`` (pulse, stability and stability_high_code benches at 100
-and 200 fF, extracted leaves as above).
+and 200 fF, csa_core, dac8 and pmos_sf extracted and bias_trim as its schematic).
 
 .. list-table::
    :header-rows: 1
@@ -629,9 +636,11 @@ above the array, and the 0.95 pF filter capacitor lies over the array.
 bias_trim is simulated as Magic's netlist with its exactly parallel devices
 merged into 321 instances and its couplings under 0.1 fF laid on vss.
 
-The four drawn leaves take 30,763 um2 together. Against common pixel pitches
-they need a pixel of about 175 um square, so they do not fit a 172 um pixel
-(29,584 um2), a 110 um pixel (12,100 um2) or a 55 um one (3,025 um2). dac8
+The four drawn leaves take 30,763 um2 together, and the macro that wires them
+50,830 um2 (260.8 by 194.9 um). Against common pixel pitches the leaves alone
+would need a pixel of about 175 um square, so neither they nor the macro fit a
+172 um pixel (29,584 um2), a 110 um pixel (12,100 um2) or a 55 um one
+(3,025 um2). dac8
 takes 61 % of the drawn area, most of it the 255 unit stacks that its
 matching needs, and bias_trim 35 %, most of it its 13,000 unit gates.
 
@@ -715,77 +724,152 @@ less the sum over the leaves' own extractions.
 
 .. list-table::
    :header-rows: 1
-   :widths: 20 20 20 20 20
+   :widths: 16 16 16 16 18 18
 
    * - Net
      - Macro
      - Leaves alone
      - Between leaves
+     - Estimate before
      - channel_wires
    * - in
      - 8.60 fF
      - 6.22 fF
      - 2.38 fF
      - 2 fF
+     - 2.4 fF
    * - amp_out
      - 15.00 fF
      - 13.01 fF
      - 1.99 fF
      - 2 fF
+     - 2.0 fF
    * - tail_a
      - 10.65 fF
      - 7.52 fF
      - 3.13 fF
      - 1 fF
+     - 3.1 fF
    * - tail_b
      - 10.81 fF
      - 8.63 fF
      - 2.18 fF
      - 1 fF
+     - 2.2 fF
    * - deg_bias
      - 18.99 fF
      - 9.32 fF
      - 9.67 fF
      - 0.5 fF
+     - 9.7 fF
    * - vbp
      - 113.3 fF
      - 76.8 fF
      - 36.5 fF
      - 2 fF
+     - 36.5 fF
    * - vcp
      - 89.4 fF
      - 43.6 fF
      - 45.8 fF
      - 2 fF
+     - 45.8 fF
    * - vcn
      - 104.8 fF
      - 48.5 fF
      - 56.3 fF
      - 2 fF
+     - 56.3 fF
    * - vbp_sf
      - 65.7 fF
      - 33.4 fF
      - 32.4 fF
      - 2 fF
+     - 32.4 fF
    * - vbn_dac
      - 655.9 fF
      - 635.1 fF
      - 20.8 fF
      - 2 fF
+     - 20.8 fF
    * - out
      - 2.29 fF
      - 1.90 fF
      - 0.40 fF
      - 1.5 fF
+     - 0.4 fF
 
-The tails carry more wire than channel_wires assumes, 2 to 3 fF each, and the
-biases far more, since they run about 230 um from bias_trim to csa_core and
+The tails carried more wire than channel_wires had assumed, 2 to 3 fF each,
+and the biases far more, since they run about 230 um from bias_trim to csa_core and
 pmos_sf. The two tails end up within 0.2 fF of each other. The macro's wiring
 adds no coupling from a code bit, a trim bit or dac_test to in, amp_out, the
 tails or the biases, and 0.05 fF from dac_test to deg_bias. DRC and LVS of the
 macro pass in ``signoff run signoff/livenc_macro.toml``, which flattens the
 leaves. Magic's extraction holds 17,298 devices, which the merge turns into 497
-instances with all 5,312 capacitors kept.
+instances with all 5,312 capacitors kept. channel_wires now holds the wiring
+between the leaves as drawn, so that signoff/livenc.toml simulates the loads
+that the macro has. With it the undershoot at ff_hot rose from 0.74 to 0.95 mV
+and the code-255 margin at ss_passives_bcs fell from 48.6 to 47.6 deg.
+
+The macro's own bench (benches/macro.sp) drives the extracted macro from the
+channel's bench sources with 1000 electrons at 30 fF, code 20, trim 16 and
+1 nA of leakage. The figures below come from ``signoff run
+signoff/livenc_macro.toml``, on the macro's extraction with its parallel
+devices merged.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 20 20 20
+
+   * - Corner
+     - Gain
+     - Peaking
+     - Undershoot
+     - Return (macro_function)
+   * - tt
+     - 20.95 mV
+     - 25.3 ns
+     - 0.56 mV
+     - 195 ns
+   * - ss_cold
+     - 19.71 mV
+     - 22.9 ns
+     - 0.36 mV
+     - 140 ns
+   * - ff_hot
+     - 22.32 mV
+     - 27.8 ns
+     - 0.89 mV
+     - 220 ns
+
+The macro is delivered in these views. The GDS, the extraction and the LEF
+are built by ``make layout`` and never committed, apart from the LEF, which is
+committed as it was last written.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - View
+     - Source
+   * - Layout
+     - build/gds/livenc_macro.gds, drawn by layout/livenc_macro.py from the
+       leaves' GDS files
+   * - Abstract
+     - lef/livenc_macro.lef, written by layout/lef.py from the drawn macro
+       (size, pins on Metal3, obstructions on every layer used)
+   * - Schematic netlist
+     - cells/livenc_macro.spice with the leaves' subcircuits in cells/
+   * - Extracted netlist
+     - build/extracted/livenc_macro.merged.spice
+   * - Model
+     - model/, with the channel's schematic top cells/livenc_channel.spice
+   * - Datasheet
+     - this document
+
+``python3 layout/lef.py build/gds/livenc_macro.gds livenc_macro --pin-map``
+prints each pin's edge, metal and centre as a table, with the Python that has
+the klayout module.
 
 .. figure:: plots/livenc_macro_layout.png
 

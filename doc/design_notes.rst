@@ -606,3 +606,17 @@ device that keeps the split tails apart. The tails now step apart before they
 rise, the inner one to just clear of csa_core's lead capacitors and the outer
 one 3 um the other way, and the coupling is 2.9 fF. The longer outer run also
 evens out the two loads, 10.7 fF on tail_a and 10.8 fF on tail_b in all.
+
+Wire estimates below the drawn macro
+------------------------------------
+
+channel_wires had estimated 1 fF on each tail, 0.5 fF on deg_bias and 2 fF on
+each bias line. Magic's extraction of the macro, less the leaves' own
+extractions, gave 3.1 and 2.2 fF on the tails, 9.7 fF on deg_bias and 21 to
+56 fF on the bias lines, which run about 230 um from bias_trim to csa_core and
+pmos_sf. channel_wires now holds those values. The tails' extra load lowers the
+loop's damping: the undershoot at ff_hot rose from 0.74 to 0.95 mV and the
+code-255 margin at ss_passives_bcs fell from 48.6 to 47.6 deg (``signoff sim
+signoff/livenc.toml pulse stability_high_code``). Both rows still hold, and the
+macro's own extraction gives 0.89 mV at ff_hot, so the lead capacitors were
+left as they are.

@@ -8,9 +8,11 @@ was then reviewed from its netlists, benches and waveforms (cases L1 to L5),
 the plan for the drawn core from the changed plan and the circuit (cases
 P1 to P5), the drawn core and the model from their runs (cases V1 to V4), and
 the plan for the other leaves, the modes and the macro (cases B1 to B8, of
-which B1, B2 and B6 concern the leaves drawn so far), the drawn DAC and
-follower from their runs (cases W1 to W7), and the plan for the tails (cases
-T1 to T3, of which T3 belongs to the low-gain range and is not built yet). The
+which B1, B2, B6 and B8 concern the leaves and the macro built so far), the
+drawn DAC and follower from their runs (cases W1 to W7), the plan for the
+tails (cases T1 to T3, of which T3 belongs to the low-gain range and is not
+built yet), and the cases met while drawing bias_trim and the macro (M1 to
+M3). The
 table keeps each case that held, its severity, the change made and the test
 or run that covers it.
 
@@ -294,6 +296,16 @@ or run that covers it.
      - dac8_function reads code 20 less code 0, with a bench reference unit
        whose drain is held at 0.2 V.
      - dac8_function in ``signoff run signoff/dac8.toml``.
+   * - B8
+     - minor
+     - The macro's LVS cannot take livenc_channel, since channel_wires holds
+       plain capacitors, which LVS refuses as ideal elements.
+     - cells/livenc_macro.spice is the top without channel_wires, and
+       livenc_channel stays the schematic top with the estimated wires for
+       signoff/livenc.toml. The test crosstalk on the macro's routing belongs
+       to the test injection, which is not built yet.
+     - The lvs check of signoff/livenc_macro.toml, and its planted fault (the
+       labels of vref_k and idac_mon exchanged at the macro's edge).
    * - W1
      - serious
      - On the drawn dac8 the 1000-electron pulse at code 20 undershot by 2.2
@@ -371,3 +383,33 @@ or run that covers it.
      - The diode is the same composite, so its bottom stack works at the
        outputs' drain voltage.
      - Row tail_full_code at every corner.
+   * - M1
+     - serious
+     - Some of the reference diode's units in bias_trim were drawn 0.31 um
+       wide, at the trim strings' width. LVS passed, since after merging the
+       parallel devices the width it compares moved by well under its 1 %,
+       but the diode's ratio to the fixed units did not hold.
+     - Each row of a column is drawn at its own device's size. The merged
+       extraction's devices were counted by nets, width and length against
+       the schematic by hand, once.
+     - The lvs check of signoff/bias_trim.toml alone, which does not catch a
+       slip of this size. No automated count is in place.
+   * - M2
+     - serious
+     - channel_wires estimated 1 fF on each tail and 2 fF on each bias line.
+       The macro's extraction, less the leaves' own, gives 3.1 and 2.2 fF on
+       the tails, 9.7 fF on deg_bias and 21 to 56 fF on the bias lines.
+     - channel_wires now holds the drawn values. The undershoot at ff_hot
+       rose from 0.74 to 0.95 mV and the code-255 margin at ss_passives_bcs
+       fell from 48.6 to 47.6 deg, both still within their rows.
+     - The rows of signoff/livenc.toml, and macro_function on the macro's
+       extraction in signoff/livenc_macro.toml.
+   * - M3
+     - minor
+     - The pulse run at ss_cold on the extracted leaves takes about 36 s,
+       at the limit of twice the 18 s of the schematic channel. About 7 s is
+       signoff's extraction and match of bias_trim before each run.
+     - bias_trim's PCells are placed without their text and pin shapes, and
+       its couplings under 0.1 fF lie on vss at both their nets, which took
+       the run from 44 to 63 s down to about 36 s.
+     - ``make timing``, recorded in the README.

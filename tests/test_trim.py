@@ -354,3 +354,30 @@ def test_case_still_unsettled_on_the_longer_record_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(bench, "run_ngspice", fake_run)
     with pytest.raises(bench.Unsettled):
         bench.read_cases("header.sp", "cells.sp", [("slow", 1, 0.2)], 16, "trim_corner", tmp_path)
+
+
+def test_case_with_no_current_runs_again_on_the_longer_record(tmp_path, monkeypatch):
+    decks = []
+
+    def fake_run(text, name, workdir):
+        decks.append(name)
+        stop = bench.LONG_STOP_S if name.endswith("_long") else bench.STOP_S
+        time = np.linspace(0, stop, 201)
+        current = np.full_like(time, -20.5e-9 if name.endswith("_long") else 2e-22)
+        np.savetxt(workdir / "dead.txt", np.column_stack([time, current]))
+
+    monkeypatch.setattr(bench, "run_ngspice", fake_run)
+    readings = bench.read_cases("header.sp", "cells.sp", [("dead", 20, 0.2)], 16, "trim_corner", tmp_path)
+    assert decks == ["trim_corner", "trim_corner_long"]
+    assert readings["dead"] == pytest.approx(20.5)
+
+
+def test_case_with_no_current_on_the_longer_record_fails(tmp_path, monkeypatch):
+    def fake_run(text, name, workdir):
+        stop = bench.LONG_STOP_S if name.endswith("_long") else bench.STOP_S
+        time = np.linspace(0, stop, 201)
+        np.savetxt(workdir / "dead.txt", np.column_stack([time, np.full_like(time, 3e-13)]))
+
+    monkeypatch.setattr(bench, "run_ngspice", fake_run)
+    with pytest.raises(bench.NoCurrent):
+        bench.read_cases("header.sp", "cells.sp", [("dead", 20, 0.2)], 16, "trim_corner", tmp_path)

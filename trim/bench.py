@@ -77,6 +77,10 @@ class Unsettled(BenchError):
     pass
 
 
+class NoCurrent(BenchError):
+    pass
+
+
 def deck(header_path, netlist_path, cases, trim, stop=STOP_S):
     sources = []
     for k in range(8):
@@ -152,22 +156,23 @@ def read_current_na(path, stop=STOP_S):
     late_mean = float(np.mean(current[late]))
     early_mean = float(np.mean(current[early]))
     if late_mean <= 0:
-        raise BenchError(f"{name}: no sink current ({late_mean:.4g} nA)")
+        raise NoCurrent(f"{name}: no sink current ({late_mean:.4g} nA)")
     if abs(late_mean - early_mean) > SETTLE_TOLERANCE * late_mean:
         raise Unsettled(f"{name}: not settled ({early_mean:.4g} then {late_mean:.4g} nA)")
     return late_mean
 
 
 def read_cases(header, netlist, cases, trim, name, workdir):
-    """The settled sink current of each case in nA. A case that has not settled is run again on a
-    record twenty times as long, since a lost operating point leaves the DAC reference's filter node
-    to charge from its 4 nA branch, which takes longer than the normal record."""
+    """The settled sink current of each case in nA. A case that has not settled, or that sinks
+    nothing, is run again on a record twenty times as long, since a lost operating point leaves the
+    DAC reference's filter node to charge from its 4 nA branch, which takes longer than the normal
+    record and keeps the DAC off meanwhile."""
     run_ngspice(deck(header, netlist, cases, trim), name, workdir)
     readings, slow = {}, []
     for case in cases:
         try:
             readings[case[0]] = read_current_na(workdir / f"{case[0]}.txt")
-        except Unsettled:
+        except (Unsettled, NoCurrent):
             slow.append(case)
     if slow:
         run_ngspice(deck(header, netlist, slow, trim, LONG_STOP_S), f"{name}_long", workdir)

@@ -35,7 +35,7 @@ and pmos_sf are simulated as Magic's extraction of build/gds/csa_core.gds and
 build/gds/pmos_sf.gds, dac8 as Magic's extraction of build/gds/dac8.gds with its
 exactly parallel devices merged (layout/merge.py), and bias_trim the same way
 with its couplings under 0.1 fF laid on vss. The wires between the leaves are
-estimated in channel_wires. The worst value over the four corners is given:
+set in channel_wires to their capacitance in the macro's extraction. The worst value over the four corners is given:
 tt, ss_cold (ss, 1.14 V, 0 C), ff_hot (ff, 1.26 V, 70 C) and ss_passives_bcs
 (ss, 1.26 V, 0 C, resistors and capacitors bcs), with code 20, 30 fF and 1 nA
 of leakage unless a row says otherwise. signoff runs every row without a
@@ -43,40 +43,42 @@ corner list at ss_passives_bcs too.
 
 | row | limit | result | where |
 |---|---|---|---|
-| return to baseline, 1000 electrons (function) | at most 1000 ns | 210 ns | ff_hot |
-| charge gain | at least 16 mV | 19.68 mV | ss_cold |
+| return to baseline, 1000 electrons (function) | at most 1000 ns | 214 ns | ff_hot |
+| charge gain | at least 16 mV | 19.98 mV | ss_cold |
 | ENC estimate | at most 250 e (stretch 160) | 121 e | ff_hot |
-| peaking time, 10 % to peak | at most 100 ns | 27.4 ns | ff_hot |
+| peaking time, 10 % to peak | at most 100 ns | 28.2 ns | ff_hot |
 | baseline shift, leakage 0 to 5 nA | at most 30 mV | 26.9 mV | ff_hot |
 | baseline sigma, 30 samples (stretch) | at most 5 mV | 3.42 mV | tt |
-| linearity, 1000 to 4000 electrons | at most 2 % | 0.55 % | ss_passives_bcs |
+| linearity, 1000 to 4000 electrons | at most 2 % | 0.53 % | ss_passives_bcs |
 | DAC LSB error after trim, 30 samples | at most 5 % | 3.77 % | ss_cold, sample 15 |
 | DAC LSB error before trim, 30 samples | reported | 13.5 % largest | tt |
 | full scale after trim, sigma of 30 samples | reported | 1.69 nA | tt |
 | power at 1.2 V, 27 C | at most 10 uW | 8.00 uW | tt |
-| phase margin at code 20, cdet 0 and 30 fF | at least 45 deg | 75.1 deg | ss_passives_bcs, 30 fF |
-| phase margin at codes 120 and 255 (stability_high_code) | at least 45 deg | 48.6 deg | ss_passives_bcs, 30 fF, code 255 |
-| start-up to within 5 mV | at most 500 us | 228 us | ss_cold |
-| undershoot after the pulse (undershoot) | at most 1 mV | 0.74 mV | ff_hot |
-| return to baseline (return_fast) | at most 250 ns | 210 ns | ff_hot |
+| phase margin at code 20, cdet 0 and 30 fF | at least 45 deg | 75.5 deg | ss_passives_bcs, 30 fF |
+| phase margin at codes 120 and 255 (stability_high_code) | at least 45 deg | 47.6 deg | ss_passives_bcs, 30 fF, code 255 |
+| start-up to within 5 mV | at most 500 us | 229 us | ss_cold |
+| undershoot after the pulse (undershoot) | at most 1 mV | 0.95 mV | ff_hot |
+| return to baseline (return_fast) | at most 250 ns | 214 ns | ff_hot |
 | tail current at code 255 against 255 / 20 of code 20 (tail_full_code) | -5 to +5 % | -4.16 % | ss_cold |
 | in minus tail_a at codes 5 and 20 (in_tail) | at least 118 mV | 131 mV | ff_hot, code 5 |
-| model charge gain against transistors (model_gain) | at most 5 % | 0.90 % | ff_hot |
-| model charge gain (model_charge_gain) | at least 16 mV | 19.76 mV | ss_cold |
-| model peaking time (model_peaking) | at most 100 ns | 27.4 ns | ff_hot |
+| model charge gain against transistors (model_gain) | at most 5 % | 1.19 % | ff_hot |
+| model charge gain (model_charge_gain) | at least 16 mV | 20.10 mV | ss_cold |
+| model peaking time (model_peaking) | at most 100 ns | 28.3 ns | ff_hot |
 
 Against the run before the tails were isolated, the baseline shift at ff_hot
 rose from 25.4 to 26.9 mV, so its margin to the 30 mV limit fell from 4.6 to
-3.1 mV, and the power stayed at 8.00 uW (8.01 uW before). Against the run
-with bias_trim as its schematic, the drawn bias_trim raised the gain at
-ss_cold from 19.45 to 19.68 mV and the return at ff_hot from 207 to 210 ns,
-and lowered the code-255 margin from 49.5 to 48.6 deg. The whole run took 32
-minutes on three cores, with the three circuit faults.
+3.1 mV, and the power stayed at 8.00 uW (8.01 uW before). The drawn bias_trim
+and the wires between the leaves taken from the macro's extraction moved the
+other rows. Against the run with bias_trim as its schematic and the earlier
+wire estimates, the gain at ss_cold rose from 19.45 to 19.98 mV, the return at
+ff_hot from 207 to 214 ns and the undershoot there from 0.73 to 0.95 mV, and
+the code-255 margin fell from 49.5 to 47.6 deg. The whole run took 25 minutes
+on four cores (90 CPU-minutes), with the three circuit faults.
 
 The DAC's outputs are self-cascoded composites whose tops sit at the tails, so
 the stacks and their drawn wiring no longer load the tails, and vref_k at
 0.35 V lifts the tails by 60 mV, so that the composites stay current sources at
-code 255. The pulse returns in 116 to 210 ns with 0.31 to 0.74 mV of
+code 255. The pulse returns in 117 to 214 ns with 0.37 to 0.95 mV of
 undershoot, against 340 to 521 ns and 2.2 to 3.3 mV before. At code 255 the
 tails rest at 104 to 216 mV, and the DAC gives 2.9 to 4.2 % less than 255 / 20
 times its code-20 current, against 4.7 to 16.6 % before. doc/design_notes.rst
@@ -99,11 +101,22 @@ turns into 321 instances. Its couplings under 0.1 fF, all between bias lines,
 lie on vss at both their nets (`--lump 0.1f --ground vss`), which keeps each
 net's capacitance and leaves 843 of its 3,897 capacitors.
 
-The macro livenc_macro (signoff/livenc_macro.toml) places and wires the four
-drawn leaves. It measures 260.8 by 194.9 um (50,830 um2) and passes DRC and
-LVS. Magic's extraction of it holds 17,298 devices, which the merge turns into
-497 instances with every capacitor kept. Its function row waits for the
-macro's bench.
+The macro livenc_macro places and wires the four drawn leaves and brings its
+21 pins to its edges on Metal3. It is signed off by signoff/livenc_macro.toml:
+DRC and LVS of the whole macro, its LEF abstract lef/livenc_macro.lef, and a
+pulse bench on its extraction.
+
+| macro row | limit | result (macro extracted) | where |
+|---|---|---|---|
+| return of 1000 electrons at 30 fF, code 20 (macro_function) | at most 1000 ns | 220 ns | ff_hot |
+| area (macro_area) | reported | 50,830 um2, 260.8 by 194.9 um | |
+
+Magic's extraction of the macro holds 17,298 devices, which the merge turns
+into 497 instances with every capacitor kept. channel_wires in
+cells/livenc_channel.spice holds each net's capacitance in that extraction
+less the leaves' own, so that signoff/livenc.toml simulates the loads that the
+macro has. Before, it estimated 1 fF on each tail and 2 fF on most other nets.
+Both sets are in the datasheet's Macro section.
 
 `make crossings` runs the pulse, the rest points and the margins at the
 crossings. At ff with resistors and capacitors wcs, 1.14 V and 70 C the pulse
