@@ -254,9 +254,9 @@ The source is the channel with its four leaves extracted, from
      - nA
      - tt
    * - Full-scale change, idac_mon 0.15 to 0.35 V
-     - 1.43
+     - 1.36
      -
-     - 3.22
+     - 3.17
      - %
      - 100 samples, ``make trim-record``
    * - Model charge gain against transistors
@@ -456,7 +456,7 @@ DAC accuracy over 100 samples
 
 ``make trim-record`` runs the trim bench over 100 mismatch samples at each
 corner, with each sample trimmed at typical by the procedure above and its
-code held at the corner (dac8 extracted, bias_trim schematic). Its summary is
+code held at the corner (dac8 and bias_trim extracted). Its summary is
 doc/records/trim_record.txt.
 
 .. list-table::
@@ -469,23 +469,27 @@ doc/records/trim_record.txt.
      - Mean full scale
      - Sigma of the full scale
    * - tt
-     - 2.05 %
-     - 0.36 %
-     - 255.3 nA
-     - 1.48 nA
+     - 1.83 %
+     - 0.39 %
+     - 255.2 nA
+     - 1.60 nA
    * - ss_cold
-     - 3.69 %
+     - 3.77 %
      - 0.93 %
-     - 252.0 nA
-     - 3.29 nA
+     - 252.4 nA
+     - 3.34 nA
    * - ff_hot
-     - 4.23 %
-     - 1.02 %
-     - 259.8 nA
-     - 2.64 nA
+     - 3.55 %
+     - 0.89 %
+     - 259.4 nA
+     - 2.43 nA
 
-The held code's full scale sits 1.2 % low at ss_cold and 1.9 % high at ff_hot
-on average. Every result is within 5 %.
+The held code's full scale sits 1.0 % low at ss_cold and 1.7 % high at ff_hot
+on average. Every result is within 4 %. On bias_trim's schematic the same
+record gave 2.05, 3.69 and 4.23 %. The drawn bias_trim is simulated as 321
+merged instances, whose mismatch the kit scales with each instance's m, W and
+L, so each sample draws other numbers than on the schematic and the two
+records differ by their draws as well as by the wiring.
 
 Curves
 ------
@@ -918,12 +922,9 @@ missed. These targets of the design review are not met.
    * - Item
      - Target
      - Best figure
-   * - DAC LSB error after trim, 100 samples
-     - 4 % aimed for (5 % limit met)
-     - 3.69 % at ss_cold and 4.23 % at ff_hot
    * - Full-scale change at idac_mon
      - 1 %
-     - 1.43 to 3.22 % over 100 samples, the most at ff_hot
+     - 1.36 to 3.17 % over 100 samples, the most at ff_hot
    * - Return at ff, 1.26 V, 0 C
      - 250 ns
      - 292 ns (``make crossings``)

@@ -620,3 +620,15 @@ code-255 margin at ss_passives_bcs fell from 48.6 to 47.6 deg (``signoff sim
 signoff/livenc.toml pulse stability_high_code``). Both rows still hold, and the
 macro's own extraction gives 0.89 mV at ff_hot, so the lead capacitors were
 left as they are.
+
+Trim record samples with no DAC current
+---------------------------------------
+
+With bias_trim drawn, ``make trim-record`` lost samples 37 and 91 at ss_cold:
+the code-20 case read no sink current at all. Its operating point had failed,
+and ngspice's transient fallback left the DAC reference's filter node y near
+20 mV, from where the 4 nA branch charges its 0.95 pF for about 100 us, the
+whole normal record, while the units stay off. The bench already ran an
+unsettled case again on a record twenty times as long, but took a case with
+no current for a fault and stopped. A case with no current now gets the long
+record too, and fails only if it still sinks nothing there.

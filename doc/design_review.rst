@@ -143,9 +143,9 @@ or run that covers it.
        the width and length draws of one device.
      - Each trim unit is four parallel strings of 32 devices of
        0.31u/0.13u, so its weight carries 32 independent draws, and each
-       trim switch is a stack of eight. The 4 % aimed for at every corner is
-       not reached, since the corner drift of the new DAC mirror remains, and
-       it stands in signoff/pending as ``review-trim-weights``.
+       trim switch is a stack of eight. With dac8 and bias_trim drawn and
+       extracted, the worst over 100 samples is 3.77 % at ss_cold, within
+       the 4 % aimed for at every corner.
      - The dac_lsb row over 30 samples at every corner, and the reported row
        dac_full_scale_spread at tt.
    * - L4
@@ -233,9 +233,9 @@ or run that covers it.
        was measured. The DAC reference's cascode is three minimum devices, so
        its drain follows the units' drains over the corners, the second
        stage's output has a cascode from vbp, and the DAC's PMOS mirror is
-       3u/24u. The drift without mismatch fell to -1.08 % and +1.57 %. The
-       4 % aimed for over 100 samples is not reached and stands in
-       signoff/pending as ``review-trim-weights``.
+       3u/24u. The drift without mismatch fell to -1.08 % and +1.57 %. With
+       bias_trim drawn as well, the worst over 100 samples is 1.83, 3.77 and
+       3.55 % at tt, ss_cold and ff_hot, within the 4 % aimed for.
      - The dac_lsb row over 30 samples in CI, and ``make trim-record``, whose
        summary doc/records/trim_record.txt gives the worst and the sigma at
        each corner over 100 samples.
@@ -406,10 +406,14 @@ or run that covers it.
        extraction in signoff/livenc_macro.toml.
    * - M3
      - minor
-     - The pulse run at ss_cold on the extracted leaves takes about 36 s,
-       at the limit of twice the 18 s of the schematic channel. About 7 s is
-       signoff's extraction and match of bias_trim before each run.
+     - The pulse run at ss_cold on the extracted leaves took about 36 s
+       with other runs on the machine, at the limit of twice the 18 s of
+       the schematic channel. About 7 s is signoff's extraction and match
+       of bias_trim before each run.
      - bias_trim's PCells are placed without their text and pin shapes, and
        its couplings under 0.1 fF lie on vss at both their nets, which took
-       the run from 44 to 63 s down to about 36 s.
+       the run from 44 to 63 s down to about 36 s. On an idle machine the
+       run takes 27.2 s, of which the deck is 17.6 s. Lumping bias_trim's
+       couplings under 1 fF or 1 pF as well saves only 1.1 and 0.7 s of the
+       deck, so the threshold stays at 0.1 fF.
      - ``make timing``, recorded in the README.

@@ -139,11 +139,12 @@ and MK2's drains exchanged in csa_core and a bit unit tapped on its
 neighbour's drain in dac8, each caught by its leaf's lvs, and the labels of
 vref_k and idac_mon exchanged at the macro's edge, caught by the macro's lvs.
 
-Over 100 mismatch samples (`make trim-record`, doc/records/trim_record.txt)
-the LSB error after trim is at most 2.05 % at tt, 3.69 % at ss_cold and 4.23 %
-at ff_hot, with sigmas of 0.36, 0.93 and 1.02 %. Every one of the 300 results
-is within the 5 % of the specification, and the 4 % aimed for is not reached
-at ff_hot.
+Over 100 mismatch samples (`make trim-record`, doc/records/trim_record.txt,
+dac8 and bias_trim extracted) the LSB error after trim is at most 1.83 % at
+tt, 3.77 % at ss_cold and 3.55 % at ff_hot, with sigmas of 0.39, 0.93 and
+0.89 %. Every one of the 300 results is within the 4 % aimed for. The
+full-scale change at idac_mon from 0.15 to 0.35 V is 1.36 to 3.17 %, against
+the 1 % aimed for.
 
 doc/datasheet.rst is the integrator's reference. What is not met or not built
 yet is listed in signoff/pending, which CI prints.
@@ -236,30 +237,25 @@ python3 -m trim.trim readings.txt
 ## Run times
 
 Wall time of `signoff sim` for one run of each bench at ss_cold, with no
-mismatch samples, on csa_core, dac8 and pmos_sf drawn and bias_trim as its
-schematic (`make timing`, one ngspice thread a run, nothing else running). The
-pulse run took 17.8 s with dac8 and pmos_sf as schematics, so the drawn leaves
-keep it within twice that. The rest bench steps the DAC into test mode by two
+mismatch samples, on the four drawn leaves (`make timing`, one ngspice thread
+a run, nothing else running). Each run includes signoff's extraction and match
+of dac8 and bias_trim. The pulse run took 17.8 s with dac8, pmos_sf and
+bias_trim as schematics, and stays within twice that. Of its 27.2 s here, the
+deck itself takes 17.6 s. The rest bench steps the DAC into test mode by two
 transients of 40 us.
-
-With bias_trim drawn as well, three pulse runs (`signoff sim
-signoff/livenc.toml pulse --corner ss_cold --samples 0 -j 3`) took 37.1, 36.0
-and 31.8 s, against 28.6, 21.8 and 24.2 s with bias_trim as its schematic run
-after each. Of the difference, about 7 s is signoff's extraction and LVS of
-bias_trim's 14,591 devices before the runs, and 1 to 3 s the simulation.
 
 | bench | time |
 |---|---|
-| pulse | 25.2 s |
-| rest | 33.4 s |
-| noise | 24.3 s |
-| leakage | 24.1 s |
-| linearity | 73.9 s |
-| power | 8.8 s |
-| stability | 12.0 s |
-| stability_high_code | 12.2 s |
-| startup | 37.3 s |
-| trim | 23.8 s |
+| pulse | 27.2 s |
+| rest | 31.6 s |
+| noise | 27.5 s |
+| leakage | 28.3 s |
+| linearity | 80.6 s |
+| power | 15.4 s |
+| stability | 22.3 s |
+| stability_high_code | 18.4 s |
+| startup | 42.2 s |
+| trim | 31.7 s |
 
 A whole CI run (.ci/run on a clean clone with an empty HOME) took 11.5
 minutes on 8 cores, with the four configurations, the model bench at four
