@@ -632,3 +632,14 @@ whole normal record, while the units stay off. The bench already ran an
 unsettled case again on a record twenty times as long, but took a case with
 no current for a fault and stopped. A case with no current now gets the long
 record too, and fails only if it still sinks nothing there.
+
+Two drawings at once
+--------------------
+
+A CI run lost both load-replica faults as build failures, not catches. The
+sign-off builds both fault copies with ``make layout`` at the same time, and
+the kit's PCell library writes one fixed file, via_stack_code_pre.py, into the
+temporary folder as it loads and deletes it afterwards. The second drawing
+found it gone and stopped. layout/drawing.py now points Python's temporary
+folder at a fresh folder of its own before it loads the library, and removes
+that folder on exit.

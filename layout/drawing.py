@@ -1,14 +1,22 @@
 import argparse
+import atexit
 import dataclasses
 import os
 import re
+import shutil
 import sys
+import tempfile
 from dataclasses import dataclass
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/klayout/python"
 sys.path[:0] = [str(KIT), str(KIT / "pycell4klayout-api/source/python")]
+
+# the kit's PCell library writes and then deletes one fixed file in the temporary folder as it loads, so two
+# drawings started together race on it; each process loads it from a folder of its own
+tempfile.tempdir = tempfile.mkdtemp(prefix="pycell-")
+atexit.register(shutil.rmtree, tempfile.tempdir, True)
 
 import klayout.db as db  # noqa: E402
 import sg13g2_pycell_lib  # noqa: E402,F401
