@@ -257,6 +257,6 @@ transients of 40 us.
 | startup | 42.2 s |
 | trim | 31.7 s |
 
-A whole CI run (.ci/run on a clean clone with an empty HOME) took 11.5
-minutes on 8 cores, with the four configurations, the model bench at four
-corners and the five planted faults.
+A whole CI run (.ci/run on a clean clone with an empty HOME) took 13.4
+minutes on 8 cores and 73 CPU-minutes, with 282 tests, the six configurations,
+the model bench at four corners and the six planted faults.
