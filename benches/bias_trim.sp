@@ -34,11 +34,10 @@ XDA dad vbn_dac da_1 0 sg13_lv_nmos w=0.3u l=10u m=259
 XDB da_1 vbn_dac da_2 0 sg13_lv_nmos w=0.3u l=10u m=259
 XDC da_2 vbn_dac 0 0 sg13_lv_nmos w=0.3u l=10u m=259
 vdad dad 0 0.6
-cw_vbp vbp 0 36.5f
-cw_vcp vcp 0 45.8f
-cw_vcn vcn 0 56.3f
-cw_vbp_sf vbp_sf 0 32.4f
-cw_vbn_dac vbn_dac 0 20.8f
+
+* the channel's own wire estimates on the bias lines, the others shorted to ground
+.include $ROOT/cells/livenc_channel.spice
+xwires 0 0 0 0 0 vbp vcp vcn vbp_sf vbn_dac 0 0 channel_wires
 
 .save v(vdd) v(vbp) v(vcp) v(vcn) v(vbp_sf) v(vbn_dac) v(m3d) i(vm3) v(iref)
 .control

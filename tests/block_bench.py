@@ -12,7 +12,7 @@ KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspi
 def run_block_bench(folder, deck, stand_in, figure):
     """A block's bench at typical around a stand-in subcircuit, or none; returns the printed figures and the log."""
     shutil.copy(KIT / ".spiceinit", folder / ".spiceinit")
-    title, body = deck.split("\n", 1)
+    title, body = deck.replace("$ROOT", str(ROOT)).split("\n", 1)
     lines = [title, f".lib {KIT}/models/cornerMOSlv.lib mos_tt", ".param vdd=1.2", ".temp 27"]
     if stand_in:
         lines.append(f".include {CASES / stand_in}")
