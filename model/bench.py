@@ -10,10 +10,9 @@ from model.channel import Channel, ModelError
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 import measure  # noqa: E402
-from command import BenchError, environment, print_figures, run_ngspice  # noqa: E402
+from command import (CHANNEL, METERED, BenchError, channel_instances, environment, fixture,  # noqa: E402
+                     print_figures, run_ngspice)
 
-CHANNEL = ROOT / "cells" / "livenc_channel.spice"
-SOURCES = ROOT / "benches" / "lib" / "sources.spice"
 SENSOR = ROOT / "benches" / "lib" / "cdznte.spice"
 REST = ROOT / "benches" / "lib" / "rest.spice"
 
@@ -24,47 +23,7 @@ T0 = 1e-6
 
 # the core's pins as nets of the channel, in the model's order; out and fb share amp_out
 HELD = ("in", "amp_out", "tail_a", "tail_b", "deg_bias")
-METERED = ("tail_a", "tail_b", "deg_bias")
 PARAMETER_FILE = "model_parameters.json"
-
-
-def fixture(code=20):
-    """The channel and the bench sources of benches/lib/fixture.spice, at a DAC code."""
-    text = SOURCES.read_text().replace("$ROOT", str(ROOT))
-    if ".param code=20 " not in text:
-        raise BenchError(f"{SOURCES}: no code parameter")
-    return f".include {CHANNEL}\n" + text.replace(".param code=20 ", f".param code={int(code)} ", 1)
-
-
-def channel_instances():
-    """The body of livenc_channel as top-level lines, with dac8's tail and bias pins on meters."""
-    lines, inside = [], False
-    for line in CHANNEL.read_text().splitlines():
-        words = line.split()
-        if words[:2] == [".subckt", "livenc_channel"]:
-            inside = True
-            lines.append(words)
-            continue
-        if inside and words[:1] == [".ends"]:
-            break
-        if not inside or not words or words[0].startswith("*"):
-            continue
-        if words[0] == "+":
-            lines[-1] += words[1:]
-        else:
-            lines.append(words)
-    lines = lines[1:]
-    if not lines:
-        raise BenchError(f"{CHANNEL}: no livenc_channel body")
-    instances = []
-    for words in lines:
-        nodes = ["0" if node == "vss" else node for node in words[1:-1]]
-        if words[-1] == "dac8":
-            nodes = [f"dac_{node}" if node in METERED else node for node in nodes]
-        instances.append(" ".join([words[0], *nodes, words[-1]]))
-    if not any(line.endswith(" csa_core") for line in instances):
-        raise BenchError(f"{CHANNEL}: no csa_core in the channel")
-    return instances
 
 
 def channel_deck(header, netlist, code=20, electrons=ELECTRONS):

@@ -1,5 +1,6 @@
 import subprocess
 import sys
+from functools import partial
 from pathlib import Path
 
 import numpy as np
@@ -301,14 +302,49 @@ def instance_nodes(deck_text, instance):
     raise AssertionError(f"no instance {instance} in the deck")
 
 
-@pytest.mark.parametrize("instance, cell", [("Xdac", "dac8"), ("Xbias", "bias_trim")])
+@pytest.mark.parametrize("instance, cell", [("xdac", "dac8"), ("xbias", "bias_trim"), ("xcore", "csa_core")])
 def test_deck_follows_the_port_lists(instance, cell):
     cells = Path(__file__).resolve().parents[1] / "cells"
     text = bench.deck("header.sp", "netlist.sp", [("fs", 255, bench.HOLD_V)], 16)
     nodes, name = instance_nodes(text, instance)
     ports = subcircuit_ports(cells / f"{cell}.spice", cell)
+    channel = " ".join(line.split(maxsplit=1)[1] for line in (cells / "livenc_channel.spice").read_text()
+                       .replace("\n+", " ").splitlines() if line.startswith(instance))
     assert name == cell
-    assert nodes == [port if port != "vss" else "0" for port in ports]
+    assert len(nodes) == len(ports)
+    assert nodes == [f"dac_{node}" if cell == "dac8" and node in bench.METERED else node
+                     for node in ("0" if word == "vss" else word for word in channel.split()[:-1])]
+
+
+def test_every_deck_holds_the_same_channel():
+    # the mismatch draws follow the netlist, so the trim and the corner must see one channel
+    monitor = bench.deck("typical.sp", "netlist.sp", [("fs", 255, bench.HOLD_V)], 16)
+    tails = bench.deck("corner.sp", "netlist.sp", [("fs", 255, None)], 9)
+    instances = [line for line in monitor.splitlines() if line.startswith("x")]
+    assert instances == [line for line in tails.splitlines() if line.startswith("x")]
+    assert len(instances) == len(bench.channel_instances())
+
+
+def test_tails_case_reads_the_net_sink_in_normal_mode():
+    text = bench.deck("header.sp", "netlist.sp", [("tails", 255, None)], 16)
+    assert "alterparam dac_test = 0" in text
+    assert "let sink = -(i(vmeter_tail_a) + i(vmeter_tail_b) + i(vmeter_deg_bias))" in text
+    assert "wrdata tails.txt sink" in text
+    assert "vmeter_deg_bias deg_bias dac_deg_bias 0" in text
+
+
+def test_monitor_case_holds_idac_mon_in_test_mode():
+    text = bench.deck("header.sp", "netlist.sp", [("low", 1, 0.15)], 16)
+    assert "alterparam code = 1" in text
+    assert "alterparam dac_test = 1" in text
+    assert "alterparam vmon = 0.15" in text
+    assert "wrdata low.txt i(vmon)" in text
+    assert ".param code=255 trim=16 " in text
+
+
+@pytest.mark.parametrize("full_scale, error", [(255.0, 0.0), (267.75, 5.0), (242.25, 5.0), (127.5, 50.0)])
+def test_lsb_error_of_known_full_scales(full_scale, error):
+    assert bench.lsb_error_pct(full_scale) == pytest.approx(error)
 
 
 def test_unsettled_case_runs_again_on_a_longer_record(tmp_path, monkeypatch):
@@ -326,7 +362,7 @@ def test_unsettled_case_runs_again_on_a_longer_record(tmp_path, monkeypatch):
 
     monkeypatch.setattr(bench, "run_ngspice", fake_run)
     cases = [("fast", 255, 0.2), ("slow", 1, 0.2)]
-    readings = bench.read_cases("header.sp", "cells.sp", cases, 16, "trim_corner", tmp_path)
+    readings = bench.read_cases(partial(bench.deck, "header.sp", "cells.sp", trim=16), cases, "trim_corner", tmp_path)
     assert decks == ["trim_corner", "trim_corner_long"]
     assert readings["fast"] == pytest.approx(255.0)
     assert readings["slow"] == pytest.approx(1.05)
@@ -340,7 +376,8 @@ def test_settled_cases_run_once(tmp_path, monkeypatch):
         write_trace(workdir / "fast.txt", 255.0)
 
     monkeypatch.setattr(bench, "run_ngspice", fake_run)
-    assert bench.read_cases("header.sp", "cells.sp", [("fast", 255, 0.2)], 16, "trim_corner", tmp_path) == {
+    assert bench.read_cases(partial(bench.deck, "header.sp", "cells.sp", trim=16), [("fast", 255, 0.2)],
+                            "trim_corner", tmp_path) == {
         "fast": pytest.approx(255.0)}
     assert decks == ["trim_corner"]
 
@@ -353,7 +390,8 @@ def test_case_still_unsettled_on_the_longer_record_fails(tmp_path, monkeypatch):
 
     monkeypatch.setattr(bench, "run_ngspice", fake_run)
     with pytest.raises(bench.Unsettled):
-        bench.read_cases("header.sp", "cells.sp", [("slow", 1, 0.2)], 16, "trim_corner", tmp_path)
+        bench.read_cases(partial(bench.deck, "header.sp", "cells.sp", trim=16), [("slow", 1, 0.2)],
+                         "trim_corner", tmp_path)
 
 
 def test_case_with_no_current_runs_again_on_the_longer_record(tmp_path, monkeypatch):
@@ -367,7 +405,8 @@ def test_case_with_no_current_runs_again_on_the_longer_record(tmp_path, monkeypa
         np.savetxt(workdir / "dead.txt", np.column_stack([time, current]))
 
     monkeypatch.setattr(bench, "run_ngspice", fake_run)
-    readings = bench.read_cases("header.sp", "cells.sp", [("dead", 20, 0.2)], 16, "trim_corner", tmp_path)
+    readings = bench.read_cases(partial(bench.deck, "header.sp", "cells.sp", trim=16), [("dead", 20, 0.2)],
+                                     "trim_corner", tmp_path)
     assert decks == ["trim_corner", "trim_corner_long"]
     assert readings["dead"] == pytest.approx(20.5)
 
@@ -380,4 +419,5 @@ def test_case_with_no_current_on_the_longer_record_fails(tmp_path, monkeypatch):
 
     monkeypatch.setattr(bench, "run_ngspice", fake_run)
     with pytest.raises(bench.NoCurrent):
-        bench.read_cases("header.sp", "cells.sp", [("dead", 20, 0.2)], 16, "trim_corner", tmp_path)
+        bench.read_cases(partial(bench.deck, "header.sp", "cells.sp", trim=16), [("dead", 20, 0.2)],
+                                     "trim_corner", tmp_path)

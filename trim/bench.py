@@ -1,6 +1,7 @@
 import os
 import re
 import sys
+from functools import partial
 from pathlib import Path
 
 import numpy as np
@@ -9,18 +10,19 @@ from trim.trim import code_for
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 import measure  # noqa: E402
-from command import BenchError, environment, print_figures, run_ngspice  # noqa: E402,F401
+from command import (METERED, BenchError, channel_instances, environment, fixture,  # noqa: E402,F401
+                     print_figures, run_ngspice)
 
 LSB_NA = 1.0
 CODES = 255
 MID_TRIM = 16
 HOLD_V = 0.23
-TAIL_V = 0.23
-DEG_BIAS_V = 0.36
 STOP_S = 100e-6
 LONG_STOP_S = 2e-3
 STEP_S = 0.5e-6
 SETTLE_TOLERANCE = 2e-3
+CDET = "30f"
+LEAKAGE = "1n"
 
 MOS_LINE = re.compile(r"^(\s*\.lib\s+\S*cornerMOS(lv|hv)\.lib\s+)mos_(tt|ss|ff|sf|fs)(_mismatch|_stat)?\s*$", re.I)
 LIBRARY_LINES = [
@@ -65,14 +67,6 @@ def rewrite_header(text, need_res=True, need_cap=True):
     return "\n".join(lines) + "\n"
 
 
-def code_bits(code):
-    return {f"b{k}": (code >> k) & 1 for k in range(8)}
-
-
-def trim_bits(trim):
-    return {f"t{k}": (trim >> k) & 1 for k in range(5)}
-
-
 class Unsettled(BenchError):
     pass
 
@@ -82,51 +76,34 @@ class NoCurrent(BenchError):
 
 
 def deck(header_path, netlist_path, cases, trim, stop=STOP_S):
-    sources = []
-    for k in range(8):
-        sources.append(f"vdac{k} dac{k}_in 0 {{vdd*b{k}}}")
-        sources.append(f"rdac{k} dac{k}_in dac{k} 1k")
-    for k in range(5):
-        sources.append(f"vtrim{k} trim{k}_in 0 {{vdd*t{k}}}")
-        sources.append(f"rtrim{k} trim{k}_in trim{k} 1k")
-    params = {**code_bits(CODES), **trim_bits(trim), "vhold": HOLD_V}
-    param_line = ".param " + " ".join(f"{name}={value}" for name, value in params.items())
-
+    """The channel at rest, one transient a case. A case (name, code, None) reads the net current
+    that dac8 sinks from the tails in normal mode; the current that dac8 sources on deg_bias reaches
+    the tails through the degeneration replicas and is sunk again, so it is taken out. A case
+    (name, code, level) reads idac_mon held at that level in test mode. Each trace is written as
+    the negative current that read_current_na takes."""
+    meters = " + ".join(f"i(vmeter_{net})" for net in METERED)
     runs = []
-    for index, (name, code, hold) in enumerate(cases):
-        settings = {**code_bits(code), "vhold": hold}
-        runs += [f"alterparam {key} = {value}" for key, value in settings.items()]
-        runs += ["reset", f"tran {STEP_S} {stop}", f"wrdata {name}.txt i(vhold)"]
+    for name, code, level in cases:
+        test = int(level is not None)
+        runs += [f"alterparam code = {code}", f"alterparam dac_test = {test}",
+                 f"alterparam vmon = {HOLD_V if level is None else level}", "reset", f"tran {STEP_S} {stop}"]
+        runs += [f"wrdata {name}.txt i(vmon)"] if test else [f"let sink = -({meters})", f"wrdata {name}.txt sink"]
 
     body = [
         "* trim bench",
         f".include {header_path}",
         f".include {netlist_path}",
         ".option method=gear reltol=1e-4",
-        param_line,
-        "vdd vdd 0 {vdd}",
-        "iref 0 iref 1u",
-        "rref iref 0 100meg",
-        "cref iref 0 1p",
-        *sources,
-        "vtest test_in 0 {vdd}",
-        "rtest test_in dac_test 1k",
-        "vhold hold 0 {vhold}",
-        "rhold idac_mon hold 1k",
-        f"vtail_a tail_a_hold 0 {TAIL_V}",
-        "rtail_a tail_a tail_a_hold 1k",
-        f"vtail_b tail_b_hold 0 {TAIL_V}",
-        "rtail_b tail_b tail_b_hold 1k",
-        f"vdeg deg_hold 0 {DEG_BIAS_V}",
-        "rdeg deg_bias deg_hold 1k",
-        "Xbias iref trim0 trim1 trim2 trim3 trim4 vbp vcp vcn vbp_sf vbn_dac vdd 0 bias_trim",
-        "Xdac dac0 dac1 dac2 dac3 dac4 dac5 dac6 dac7 dac_test vbn_dac tail_a tail_b deg_bias idac_mon",
-        "+ vdd 0 dac8",
-        ".save i(vhold)",
+        fixture(CODES, trim),
+        *channel_instances(),
+        *(f"vmeter_{net} {net} dac_{net} 0" for net in METERED),
+        f"csensor in 0 {CDET}",
+        f"ileak in 0 {LEAKAGE}",
         # a guess for the operating point: where it fails, ngspice's transient fallback leaves the
         # dac reference's filter node near 0 V, and the 4 nA branch needs far longer than the record
         # to charge it
-        ".nodeset v(vbn_dac)=0.3",
+        ".nodeset v(tail_a)=0.2 v(tail_b)=0.2 v(amp_out)=0.35 v(in)=0.6 v(vbn_dac)=0.3",
+        ".save i(vmon) " + " ".join(f"i(vmeter_{net})" for net in METERED),
         ".control",
         "set num_threads=1",
         *runs,
@@ -162,12 +139,12 @@ def read_current_na(path, stop=STOP_S):
     return late_mean
 
 
-def read_cases(header, netlist, cases, trim, name, workdir):
-    """The settled sink current of each case in nA. A case that has not settled, or that sinks
-    nothing, is run again on a record twenty times as long, since a lost operating point leaves the
-    DAC reference's filter node to charge from its 4 nA branch, which takes longer than the normal
-    record and keeps the DAC off meanwhile."""
-    run_ngspice(deck(header, netlist, cases, trim), name, workdir)
+def read_cases(build, cases, name, workdir):
+    """The settled sink current of each case in nA, from the decks that build(cases, stop) writes.
+    A case that has not settled, or that sinks nothing, is run again on a record twenty times as
+    long, since a lost operating point leaves the DAC reference's filter node to charge from its
+    4 nA branch, which takes longer than the normal record and keeps the DAC off meanwhile."""
+    run_ngspice(build(cases, stop=STOP_S), name, workdir)
     readings, slow = {}, []
     for case in cases:
         try:
@@ -175,38 +152,47 @@ def read_cases(header, netlist, cases, trim, name, workdir):
         except (Unsettled, NoCurrent):
             slow.append(case)
     if slow:
-        run_ngspice(deck(header, netlist, slow, trim, LONG_STOP_S), f"{name}_long", workdir)
+        run_ngspice(build(slow, stop=LONG_STOP_S), f"{name}_long", workdir)
         for case in slow:
             readings[case[0]] = read_current_na(workdir / f"{case[0]}.txt", LONG_STOP_S)
     return readings
 
 
+def lsb_error_pct(full_scale_na):
+    return abs(full_scale_na / CODES - LSB_NA) / LSB_NA * 100
+
+
 def main():
     header, netlist, workdir = environment()
 
-    # trim at typical with the sample's own seed
+    # trim at typical with the sample's own seed, from the reading at idac_mon; every deck holds
+    # the same channel, so that each sample keeps its draws in all of them
     typical = workdir / "trim_typical_header.sp"
     typical.write_text(rewrite_header(header.read_text(),
                                       need_res=bool(os.environ.get("SIGNOFF_RES")),
                                       need_cap=bool(os.environ.get("SIGNOFF_CAP"))))
-    untrimmed_na = read_cases(typical, netlist, [("typical_fs", CODES, HOLD_V)], MID_TRIM, "trim_typical",
-                              workdir)["typical_fs"]
-    code = code_for(untrimmed_na)
+    cases = [("typical_monitor", CODES, HOLD_V), ("typical_tails", CODES, None)]
+    readings = read_cases(partial(deck, typical, netlist, trim=MID_TRIM), cases, "trim_typical", workdir)
+    code = code_for(readings["typical_monitor"])
+    untrimmed_na = readings["typical_tails"]
 
     # held code at the corner
-    cases = [("corner_fs", CODES, HOLD_V), ("corner_code1", 1, HOLD_V), ("corner_code20", 20, HOLD_V),
-             ("corner_low", CODES, 0.15), ("corner_high", CODES, 0.35)]
-    readings = read_cases(header, netlist, cases, code, "trim_corner", workdir)
+    cases = [("corner_tails", CODES, None), ("corner_monitor", CODES, HOLD_V), ("corner_code1", 1, HOLD_V),
+             ("corner_code20", 20, HOLD_V), ("corner_low", CODES, 0.15), ("corner_high", CODES, 0.35)]
+    readings = read_cases(partial(deck, header, netlist, trim=code), cases, "trim_corner", workdir)
 
-    full_scale = readings["corner_fs"]
+    full_scale = readings["corner_tails"]
+    monitor = readings["corner_monitor"]
     results = {
-        "lsb_error_pct": abs(full_scale / CODES - LSB_NA) / LSB_NA * 100,
-        "lsb_error_untrimmed_pct": abs(untrimmed_na / CODES - LSB_NA) / LSB_NA * 100,
+        "lsb_error_pct": lsb_error_pct(full_scale),
+        "lsb_error_untrimmed_pct": lsb_error_pct(untrimmed_na),
         "code": code,
+        "full_scale_na": full_scale,
+        "monitor_full_scale_na": monitor,
+        "monitor_lsb_error_pct": lsb_error_pct(monitor),
         "code1_na": readings["corner_code1"],
         "code20_na": readings["corner_code20"],
-        "rout_error_pct": 100 * (readings["corner_high"] - readings["corner_low"]) / full_scale,
-        "full_scale_na": full_scale,
+        "rout_error_pct": 100 * (readings["corner_high"] - readings["corner_low"]) / monitor,
     }
     print_figures(results)
     return 0
