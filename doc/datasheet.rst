@@ -295,6 +295,8 @@ The rows above hold at 30 fF. With more detector capacitance the feedback
 factor falls, the rise slows and the gain falls. The figures below come from
 ``make cdet-record`` (pulse, stability and stability_high_code benches at 100
 and 200 fF, csa_core, dac8 and pmos_sf extracted and bias_trim as its schematic).
+They predate the drawn bias_trim and the wire loads taken from the macro's
+extraction.
 
 .. list-table::
    :header-rows: 1
@@ -359,9 +361,12 @@ and 200 fF, csa_core, dac8 and pmos_sf extracted and bias_trim as its schematic)
 
 The 16 mV of the charge gain row holds up to 100 fF at tt and ff_hot and up
 to about 87 fF at ss_cold, by interpolation between 30 and 100 fF. Up to
-100 fF every margin is at least 45 deg. At 200 fF the margin at codes 120 and
-255 falls under 45 deg at ss_cold, and the undershoot exceeds 1 mV at ss_cold
-and ff_hot. The rated range of detector capacitance is therefore 100 fF.
+100 fF every margin is at least 45 deg at tt, ss_cold and ff_hot. At
+ss_passives_bcs and 100 fF the margin falls under 45 deg at codes 120 and 255,
+the pulse rings, and the undershoot passes 1 mV at code 20, so 100 fF is rated
+at tt, ss_cold and ff_hot only. At 200 fF the margin at codes 120 and 255 falls
+under 45 deg at ss_cold, and the undershoot exceeds 1 mV at ss_cold and
+ff_hot.
 
 DAC code range
 --------------
@@ -526,6 +531,9 @@ csa_core, dac8 and pmos_sf extracted.
 
    Charge gain against the charge collection time at tt (model). The gain
    falls 3.9 % at 32 ns and 24 % at 100 ns against the 8 ns of the benches.
+   The model understates the fall. The charge gain row holds for the 8 ns of
+   the benches, and at 100 ns the transistors give less than 16 mV at tt and
+   ss_cold.
 
 .. figure:: plots/linearity.png
 
