@@ -13,12 +13,11 @@ XMK2 md fb tail_b vss sg13_lv_nmos w=4u l=4u
 * degeneration between the tails
 * MR carries no rest current; its gate sits one replica Vgs above the tails, and its channel at
 * Vds = 0 holds the pair's transconductance down at high codes where the loop would otherwise ring
-* the replicas are long, so their threshold sits below MR's short-channel one; MR is then weakest
-* at ss and cold, where the code-255 margin is least, and strongest at ff_hot, where its drop adds
-* to the baseline shift
-XMR tail_a deg_bias tail_b vss sg13_lv_nmos w=3.5u l=0.5u
-XMRA deg_bias deg_bias tail_a vss sg13_lv_nmos w=0.15u l=2.0u
-XMRB deg_bias deg_bias tail_b vss sg13_lv_nmos w=0.15u l=2.0u
+* MR's resistance follows its threshold against the replicas', and the narrow-channel shift of
+* 0.15u/2u replicas moved apart from MR's by corner, which gave 1.3 MOhm at ss and 8.4 MOhm at ff at 0 C
+XMR tail_a deg_bias tail_b vss sg13_lv_nmos w=2.7u l=0.7u ; 2.1 MOhm at ss and 4.5 at ff at 0 C, 3.3 at ff_hot
+XMRA deg_bias deg_bias tail_a vss sg13_lv_nmos w=0.5u l=0.5u ; 0.5 um wide, clear of the narrow-channel shift
+XMRB deg_bias deg_bias tail_b vss sg13_lv_nmos w=0.5u l=0.5u
 
 * lead capacitors, 6.3 fF and 24.6 fF, set by pulse runs on the extracted leaves
 * each moves its tail with fb about as far as it moves at low frequency at code 20, so the

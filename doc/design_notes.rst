@@ -643,3 +643,21 @@ temporary folder as it loads and deletes it afterwards. The second drawing
 found it gone and stopped. layout/drawing.py now points Python's temporary
 folder at a fresh folder of its own before it loads the library, and removes
 that folder on exit.
+
+Baseline shift at fast transistors and 0 C
+------------------------------------------
+
+At ff, 1.26 V and 0 C the baseline moved 33.2 mV as the leakage rose from 0 to
+5 nA, against 26.9 mV at ff_hot (``signoff sim signoff/livenc.toml leakage
+--corner ff_hot --at temp=0``, now the row baseline_shift_ff_cold). MR carries
+half of the leakage imbalance, and there it took 17.2 mV of the 33.8 mV by
+which fb moved against in. MR with one replica at 1 nA, both on a tail at
+0.15 V, gave 1.3 MOhm at ss and 8.4 MOhm at ff, both at 0 C. The 0.15u/2u
+replicas are narrow enough that their threshold moves by corner apart from
+MR's, so MR was least resistive at ss_passives_bcs, where the code-255 margin
+is least, and most resistive at ff and 0 C. The replicas are now 0.5u/0.5u and
+MR is 2.7u/0.7u, which gives 2.1 MOhm at ss and 4.5 MOhm at ff at 0 C, and
+3.3 MOhm at ff_hot. The shift at ff and 0 C fell to 24.3 mV, and the code-255
+margin at ss_passives_bcs rose from 47.6 to 53.1 deg. The pulse at ff and 0 C
+now returns in 205 ns with 0.85 mV of undershoot, against 701 ns and 1.07 mV,
+and the return at ss_cold slowed from 136 to 166 ns.
