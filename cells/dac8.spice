@@ -64,15 +64,21 @@ XOBD ob_3 copy ob_4 vss dac8_stack width=0.3u length=0.13u units=12
 XOBE ob_4 copy ob_5 vss dac8_stack width=0.3u length=0.13u units=12
 XOBF ob_5 copy vss vss dac8_stack width=0.3u length=0.13u units=12
 
-* output tops, two on each inner node: one to its tail, one to idac_mon
-XTAA tail_a run_gate ta_1 vss dac8_stack width=0.3u length=0.13u units=12
-XTAB ta_1 run_gate oa_x vss dac8_stack width=0.3u length=0.13u units=12
-XTBA tail_b run_gate tb_1 vss dac8_stack width=0.3u length=0.13u units=12
-XTBB tb_1 run_gate ob_x vss dac8_stack width=0.3u length=0.13u units=12
-XMAA idac_mon mon_gate ma_1 vss dac8_stack width=0.3u length=0.13u units=12
-XMAB ma_1 mon_gate oa_x vss dac8_stack width=0.3u length=0.13u units=12
-XMBA idac_mon mon_gate mb_1 vss dac8_stack width=0.3u length=0.13u units=12
-XMBB mb_1 mon_gate ob_x vss dac8_stack width=0.3u length=0.13u units=12
+* output tops, one on each inner node
+* the trim reads the same tops that feed the tails, since a separate monitor top would differ
+* from the tail's by its own mismatch, a quarter of which reaches the composite's current
+XTAA top_a copy ta_1 vss dac8_stack width=0.3u length=0.13u units=12
+XTAB ta_1 copy oa_x vss dac8_stack width=0.3u length=0.13u units=12
+XTBA top_b copy tb_1 vss dac8_stack width=0.3u length=0.13u units=12
+XTBB tb_1 copy ob_x vss dac8_stack width=0.3u length=0.13u units=12
+
+* test steering on the tops' drains
+* the tail switches are single devices, so that 128 nA drops well under a mV at the tails'
+* code-255 rest; the monitor switches are stacks of three for their low leakage
+XSTA tail_a test_b top_a vss sg13_lv_nmos w=0.3u l=0.13u
+XSTB tail_b test_b top_b vss sg13_lv_nmos w=0.3u l=0.13u
+XSMA idac_mon dac_test top_a vss dac8_stack width=0.15u length=0.13u units=1
+XSMB idac_mon dac_test top_b vss dac8_stack width=0.15u length=0.13u units=1
 
 * degeneration bias
 * two units mirrored into deg_bias feed the replicas in the pair; one more unit on each tail
@@ -82,14 +88,6 @@ XPDEG deg_sink deg_sink vdd vdd sg13_lv_pmos w=1u l=6u
 XPDEGO deg_bias deg_sink vdd vdd sg13_lv_pmos w=1u l=6u
 XURA tail_a vbn_dac vss vss dac8_stack width=0.3u length=10u units=1
 XURB tail_b vbn_dac vss vss dac8_stack width=0.3u length=10u units=1
-
-* test steering
-* each top gate is passed the copy line or held at vss; the gates carry no current, so the
-* switches are stacks of three minimum devices for their low leakage out of the copy line
-XGR copy test_b run_gate vss dac8_stack width=0.15u length=0.13u units=1
-XGRO run_gate dac_test vss vss dac8_stack width=0.15u length=0.13u units=1
-XGM copy dac_test mon_gate vss dac8_stack width=0.15u length=0.13u units=1
-XGMO mon_gate test_b vss vss dac8_stack width=0.15u length=0.13u units=1
 
 * select inverter
 XINVP test_b dac_test vdd vdd sg13_lv_pmos w=0.15u l=0.13u
