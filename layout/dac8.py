@@ -7,9 +7,9 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import klayout.db as db  # noqa: E402
 
 from drawing import (  # noqa: E402
-    PAD, WIRE, Canvas, active_box, bridge, build_row, centroid, chain, contacts, gate_middle, gate_pad, interleave,
-    land, make_mos, mos_cell, ntap, one, ptap, ptap_column, row_centre, row_gates, row_tracks, run_column, series,
-    shapes, stack_top, stub, tie_dummy, widen_inner, main,
+    CONT, PAD, TRACK_PITCH, VIA_SIZE, WIRE, Canvas, active_box, bridge, build_row, centroid, chain, contacts,
+    gate_middle, gate_pad, interleave, land, make_mos, mos_cell, ntap, one, ptap, ptap_column, row_centre, row_gates,
+    row_tracks, run_column, series, shapes, stack_top, stub, tie_dummy, widen_inner, main,
 )
 
 TOP = "dac8"
@@ -25,8 +25,8 @@ SPARE_GAP = 0.6      # around the first and last rows, so that a spare unit's ga
 FINGER_PITCH = 1.1   # output mirror fingers
 LEVEL_PITCH = 2.2    # output mirror levels, three tracks between each two
 SWITCH_PITCH = 3     # bit switches, in rows of the array
-TOPS_RISE = 1.3      # from the array's top vss line to the mirror tops' first row
-STEER_RISE = 2.3     # from the array's top vss line to the steering row
+TOP_SHARE = 4        # a composite's levels over those of its top
+TOPS_RISE = 3.1      # from the array's top vss line to the mirror tops' first row, the test steering between
 END = 0.15           # a wire runs this far past the via at its end, for the endcap rules
 
 
@@ -244,29 +244,22 @@ def buses(canvas, groups, vias, lines, right_of):
 
 @dataclasses.dataclass
 class Composite:
-    """One branch of the output mirror: its bottom stack and its tops, each from the top net down."""
+    """One branch of the output mirror: its bottom stack and its top, each from the top net down."""
     bottom: list
-    tops: dict
+    top: list
 
     @property
     def inner(self):
         return self.bottom[0].drain
 
-
-def climb(pool, net, stop):
-    """The devices of a series chain from net upward, bottom first, until the chain reaches a net in stop."""
-    devices = []
-    while net not in stop:
-        found = [device for device in pool if device.source == net]
-        if len(found) != 1:
-            raise SystemExit(f"the mirror chain through {net} is no single series stack")
-        devices.append(found[0])
-        net = found[0].drain
-    return devices
+    @property
+    def drain(self):
+        return self.top[0].drain
 
 
-def composites(devices, copy_net, vss, tails, monitor):
-    """The diode and the two outputs, from the schematic: bottoms on the copy line, tops above the inner nodes."""
+def composites(devices, copy_net, vss):
+    """The diode and the two outputs, from the schematic, each split at its inner node; the outputs keyed by
+    their top nets."""
     on_copy = [d for n, d in devices.items() if "." in n and d.gate == copy_net]
     starts = [d for d in on_copy if d.source == vss]
     chains = []
@@ -283,41 +276,21 @@ def composites(devices, copy_net, vss, tails, monitor):
     if len(diodes) != 1 or len(outputs) != 2:
         raise SystemExit("the output mirror needs one diode and two output stacks on the copy line")
 
-    ends = {*tails, monitor}
-    pool = [d for n, d in devices.items() if "." in n and d.gate != copy_net]
-    branches = {}
-    for bottom in outputs:
-        inner = bottom[-1].drain
-        tops = [[first, *climb(pool, first.drain, ends)] for first in pool if first.source == inner]
-        reached = sorted(top[-1].drain for top in tops)
-        tail = [net for net in reached if net in tails]
-        if len(tops) != 2 or len(tail) != 1 or monitor not in reached:
-            raise SystemExit(f"{inner} needs one top stack to a tail and one to {monitor}")
-        if any(len({d.gate for d in top}) != 1 for top in tops):
-            raise SystemExit(f"a top stack on {inner} has more than one gate net")
-        branches[tail[0]] = Composite(bottom[::-1], {top[-1].drain: top[::-1] for top in tops})
-    if sorted(branches) != sorted(tails):
-        raise SystemExit("each tail needs its own output composite")
+    # a composite's top holds a quarter of its levels, which gives it three times the bottom's W/L
+    if len({len(chain) for chain in chains}) != 1 or len(chains[0]) % TOP_SHARE:
+        raise SystemExit(f"the mirror stacks need one length that splits into {TOP_SHARE} parts")
+    split = len(chains[0]) // TOP_SHARE
 
-    a, b = (branches[net] for net in tails)
-    bottom_levels = {len(a.bottom), len(b.bottom)}
-    top_levels = {len(top) for branch in (a, b) for top in branch.tops.values()}
-    if len(bottom_levels) != 1 or len(top_levels) != 1:
-        raise SystemExit("the output composites need bottoms of one length and tops of one length")
-    run_gates = {a.tops[tails[0]][0].gate, b.tops[tails[1]][0].gate}
-    monitor_gates = {a.tops[monitor][0].gate, b.tops[monitor][0].gate}
-    if len(run_gates) != 1 or len(monitor_gates) != 1 or run_gates == monitor_gates:
-        raise SystemExit("the run tops and the monitor tops need a gate line each")
-    diode = diodes[0][::-1]
-    split = top_levels.pop()
-    if len(diode) != split + bottom_levels.pop():
-        raise SystemExit("the diode does not split into a top and a bottom like the output composites")
-    branch = Composite(diode[split:], {copy_net: diode[:split]})
+    def composite(chain):
+        down = chain[::-1]
+        return Composite(down[split:], down[:split])
 
-    levels = [device for stack in (branch, a, b) for device in (*stack.bottom, *sum(stack.tops.values(), []))]
+    diode = composite(diodes[0])
+    outputs = {chain[-1].drain: composite(chain) for chain in outputs}
+    levels = [device for branch in (diode, *outputs.values()) for device in (*branch.bottom, *branch.top)]
     if len({(device.w, device.l, device.model, device.ng) for device in levels}) != 1:
         raise SystemExit("the output mirror's devices differ in size, so they cannot share its rows")
-    return branch, a, b, run_gates.pop(), monitor_gates.pop()
+    return diode, outputs
 
 
 def counts(stack, name):
@@ -492,6 +465,7 @@ def draw_block(canvas, stacks, regions, edges, x, ys, lines, merged=None):
         "pads": {(side, net): at for side, net, at in pads},
         "ties": [at for _, item, at in items if item == "tie"],
         "segments": segments, "left": left, "right": right,
+        "taps": {net: sorted(x for xs in sides.values() for x in xs) for net, sides in taps.items()},
     }
 
 
@@ -531,22 +505,28 @@ def draw(devices, ports):
     if inverter_n is None or inverter_p is None or inverter_p.drain != inverter_n.drain:
         raise SystemExit(f"the select inverter on {dac_test} is missing")
     test_b = inverter_n.drain
-    diode_branch, branch_a, branch_b, run_gate, monitor_gate = composites(
-        devices, copy_net, vss, (tail_a, tail_b), idac_mon)
-    steering = {}
-    for prefix in sorted({n.split(".")[0] for n, d in devices.items() if "." in n and d.gate in (test_b, dac_test)}):
+    diode_branch, outputs = composites(devices, copy_net, vss)
+    tail_switches = {d.drain: d for d in devices.values() if "." not in d.name and d.gate == test_b}
+    if sorted(tail_switches) != sorted((tail_a, tail_b)) or any(
+            d.kind != "nmos" or d.source not in outputs for d in tail_switches.values()):
+        raise SystemExit(f"each tail needs one switch on {test_b} from an output top's drain")
+    branch_a, branch_b = (outputs[tail_switches[net].source] for net in (tail_a, tail_b))
+    if branch_a is branch_b:
+        raise SystemExit("the two tail switches share one output top")
+    monitor_switches = {}
+    for prefix in sorted({n.split(".")[0] for n, d in devices.items() if "." in n and d.gate == dac_test}):
         stack = chain(devices, prefix, stack_top(devices, prefix))
-        steering[stack[0].drain, stack[-1].source] = stack
-    wanted = [(copy_net, run_gate), (run_gate, vss), (copy_net, monitor_gate), (monitor_gate, vss)]
-    if sorted(steering) != sorted(wanted):
-        raise SystemExit(f"the test steering needs a switch stack from {copy_net} to each top gate line and one "
-                         "from each gate line to vss")
+        if stack[0].drain != idac_mon or stack[-1].source not in outputs:
+            raise SystemExit(f"{prefix} does not join an output top's drain to {idac_mon}")
+        monitor_switches[stack[-1].source] = stack
+    if sorted(monitor_switches) != sorted(outputs):
+        raise SystemExit(f"each output top needs its own switch stack on {dac_test} to {idac_mon}")
 
-    mirror_devices = [d for branch in (diode_branch, branch_a, branch_b)
-                      for stack in (branch.bottom, *branch.tops.values()) for d in stack]
+    mirror_devices = [d for branch in (diode_branch, branch_a, branch_b) for d in (*branch.bottom, *branch.top)]
     placed = {d.name for g in groups for d in g.levels} | {d.name for s in switch_stacks.values() for d in s}
     placed |= {d.name for d in pmos} | {inverter_n.name} | {d.name for d in mirror_devices}
-    placed |= {d.name for stack in steering.values() for d in stack}
+    placed |= {d.name for d in tail_switches.values()}
+    placed |= {d.name for stack in monitor_switches.values() for d in stack}
     if unplaced := sorted(set(devices) - placed):
         raise SystemExit(", ".join(unplaced) + " has no place in the floor plan")
 
@@ -633,87 +613,72 @@ def draw(devices, ports):
     land(canvas, deg_land, ends[deg_sink], "m4", tracks[deg_sink], "m2")
     column_right = rows[-1].right + 1.1
 
-    # mirror tops above the array: the run tops in the middle, over the replica sinks' drains, and the diode's
-    # top and the monitor tops in halves on either side, each gate line on bars of its own
+    # mirror tops above the array: the output tops in the middle, over the replica sinks' drains, and the diode's
+    # top in halves on either side, all on the copy line
     replica_a, replica_b = (next(group for group in edge if group.nets[0] == net) for net in (tail_a, tail_b))
     (bus_a, (drain_a,)), = vias[replica_a.name, 0].items()
     (bus_b, (drain_b,)), = vias[replica_b.name, 0].items()
-    tops = {
-        "diode": diode_branch.tops[copy_net], "run_a": branch_a.tops[tail_a], "run_b": branch_b.tops[tail_b],
-        "monitor_a": branch_a.tops[idac_mon], "monitor_b": branch_b.tops[idac_mon],
-    }
+    top_a, top_b = branch_a.drain, branch_b.drain
+    tops = {"diode": diode_branch.top, "a": branch_a.top, "b": branch_b.top}
     units = {key: counts(stack, stack[0].name.split(".")[0]) for key, stack in tops.items()}
-    if units["run_a"] != units["run_b"]:
-        raise SystemExit("the two run tops need one count, so that each tail's level fills half the run region")
-    levels = len(tops["run_a"])
-    monitor_half = interleave({"monitor_a": units["monitor_a"] // 2, "monitor_b": units["monitor_b"] // 2})
-    run_half = interleave({"run_a": units["run_a"] // 2, "run_b": units["run_b"] // 2})
+    if units["a"] != units["b"]:
+        raise SystemExit("the two output tops need one count, so that each drain level fills half the middle")
+    levels = len(tops["a"])
+    output_half = interleave({"a": units["a"] // 2, "b": units["b"] // 2})
     diode_half = ["diode"] * (units["diode"] // 2)
-    near, far = ("run_a", "run_b") if bus_a < bus_b else ("run_b", "run_a")
-    above_tails = [far] * (units[far] // 2) + [near] * (units[near] // 2)
-    # the tail level keeps each tail's drains together, in one diffusion next to its replica sink's bus, with
-    # the same stack's next level above it; the levels above those are in common centroid
+    near, far = ("a", "b") if bus_a < bus_b else ("b", "a")
+    above_drains = [far] * (units[far] // 2) + [near] * (units[near] // 2)
+    # the drain level keeps each top's drains together, in one diffusion next to its tail switch, with the
+    # same stack's next level above it; the levels above those are in common centroid
     regions = [
-        (monitor_gate, [monitor_half] * levels),
         (copy_net, [diode_half] * levels),
-        (run_gate, [[near] * units[near], above_tails] + [run_half] * (levels - 2)),
-        (run_gate, [[far] * units[far], above_tails] + [run_half[::-1]] * (levels - 2)),
+        (copy_net, [[near] * units[near], above_drains] + [output_half] * (levels - 2)),
+        (copy_net, [[far] * units[far], above_drains] + [output_half[::-1]] * (levels - 2)),
         (copy_net, [diode_half] * levels),
-        (monitor_gate, [monitor_half[::-1]] * levels),
     ]
-    edges = [["tie", ("pad", monitor_gate)], [("pad", copy_net)], [], [("pad", run_gate)], [],
-             [("pad", copy_net)], [("pad", monitor_gate), "tie"]]
+    edges = [["tie", ("pad", copy_net)], [], [("pad", copy_net)], [], [("pad", copy_net), "tie"]]
     _, items = block_positions(regions, edges, 0.0)
-    centre = next(at for side, item, at in items if side == 3)
-    tops_x = (bus_a + bus_b) / 2 - centre
+    middle = (bus_a + bus_b) / 2
+    tops_x = middle - next(at for side, item, at in items if side == 2)
+
+    # from the array's top vss line up: the idac_mon, dac_test and test_b lines, the switch row and the tops'
+    # drain tracks; a line over the row would run beside those tracks and load the tops
+    switch = one(tail_switches[tail_a])
+    monitor_y = vss_high + 0.5
+    select_y = monitor_y + TRACK_PITCH
+    test_y = select_y + TRACK_PITCH
+    switch_y = test_y + 0.35
     ys = [vss_high + TOPS_RISE + LEVEL_PITCH * level for level in range(levels)]
+    drain_y = ys[0] - 0.55
+    if drain_y - switch_y - switch.w < 0.35:
+        raise SystemExit("the test steering does not fit under the mirror tops")
     last = ys[-1]
-    tail_y = ys[0] - 0.55
-    slots = {"run_a": 0, "run_b": 1, "monitor_a": 0, "monitor_b": 1, "diode": 2}
-    lines = {net: (tail_y, "pieces", "m2") for net in (tail_a, tail_b, idac_mon)}
+    slots = {"a": 0, "b": 1, "diode": 2}
+    lines = {net: (drain_y, "pieces", "m2") for net in (top_a, top_b)}
     for key, stack in tops.items():
         for level, device in enumerate(stack[:-1]):
-            lines[device.source] = (ys[level + 1] - 0.55 - 0.5 * slots[key], "whole" if key.startswith("run") else
-                                    "joined", "m2")
+            lines[device.source] = (ys[level + 1] - 0.55 - 0.5 * slots[key], "joined" if key == "diode" else
+                                    "whole", "m2")
 
-    # over the last row the inner nodes and then the gate lines, on Metal2 to Metal4 in turn, so that no two
+    # over the last row the inner nodes and then the copy line, on Metal2 to Metal4 in turn, so that no two
     # long lines of one metal run side by side
     inner_nets = [branch_a.inner, diode_branch.inner, branch_b.inner]
-    over = [*inner_nets, copy_net, run_gate, monitor_gate, idac_mon]
+    over = [*inner_nets, copy_net]
     above = {net: (last + 1.05 + 0.6 * index, ("m2", "m3", "m4")[index % 3]) for index, net in enumerate(over)}
     lines.update({net: (above[net][0], "whole", above[net][1]) for net in inner_nets})
-    upper = draw_block(canvas, tops, regions, edges, tops_x, ys, lines, merged={(2, 0): "right", (3, 0): "left"})
-    strip_y = above[idac_mon][0] + 0.6
+    upper = draw_block(canvas, tops, regions, edges, tops_x, ys, lines, merged={(1, 0): "right", (2, 0): "left"})
+    strip_y = above[over[-1]][0] + 0.6
 
-    # tails: each from its replica sink's bus straight onto its top drains' track
-    for net, bus, drain in ((tail_a, bus_a, drain_a), (tail_b, bus_b, drain_b)):
-        (x0, x1), = upper["segments"][net]
-        canvas.hwire("m2", min(x0, bus - PAD["m2"] / 2), max(x1, bus + PAD["m2"] / 2), tail_y)
-        canvas.vwire("m3", bus, drain - END, tail_y + END)
-        canvas.via(bus, tail_y, "m2", "m3", lower_pad=WIRE, upper_pad=WIRE)
-        canvas.pin(net, "m3", db.DBox(bus - WIRE / 2, tail_y - WIRE / 2, bus + WIRE / 2, tail_y + WIRE / 2))
-
-    # ties at both ends and along the top; idac_mon rises on Metal1 just outside the ties, across the tracks
+    # ties at both ends and along the top
     left_tie, right_tie = upper["ties"]
-    monitor_y, monitor_metal = above[idac_mon]
-    (_, left_end), (right_start, _) = upper["segments"][idac_mon]
-    for tie, rise, x0, x1 in ((left_tie, left_tie - 0.6, left_tie - 0.6, left_end),
-                              (right_tie, right_tie + 0.6, right_start, right_tie + 0.6)):
+    for tie in (left_tie, right_tie):
         # the column stops short of the strip's contacts, and its diffusion alone runs on to join the strip
         ptap_column(canvas, tie, ys[0] - 0.8, strip_y - 0.25)
         canvas.rect("activ", tie - 0.15, strip_y - 0.3, tie + 0.15, strip_y)
         canvas.rect("psd", tie - 0.25, strip_y - 0.3, tie + 0.25, strip_y)
         canvas.vwire("m1", tie, strip_y - 0.3, strip_y, 0.30)
         canvas.vwire("m1", tie, vss_high, ys[0] - 0.8, 0.30)
-        canvas.hwire("m2", x0 - END, x1 + END, tail_y)
-        canvas.vwire("m1", rise, tail_y - 0.15, monitor_y + 0.15, 0.16)
-        for y, metal in ((tail_y, "m2"), (monitor_y, monitor_metal)):
-            canvas.rect("m1", rise - WIRE / 2, y - 0.15, rise + WIRE / 2, y + 0.15)
-            canvas.via(rise, y, "m1", metal, lower_pad=WIRE, upper_pad=WIRE)
-    canvas.hwire(monitor_metal, left_tie - 0.6 - END, right_tie + 0.6 + END, monitor_y)
     ptap(canvas, left_tie - 0.15, right_tie + 0.15, strip_y)
-    canvas.pin(idac_mon, monitor_metal, db.DBox(left_tie - 0.6 - WIRE / 2, monitor_y - WIRE / 2,
-                                                left_tie - 0.6 + WIRE / 2, monitor_y + WIRE / 2))
     spines = {}
     for (_, net), at in upper["pads"].items():
         y, metal = above[net]
@@ -721,78 +686,121 @@ def draw(devices, ports):
         canvas.via(at, y, "m1", metal, upper_pad=WIRE)
         spines.setdefault(net, []).append(at)
 
-    # test steering right of the tops: vss, the run gate, copy, the monitor gate and vss again along one
-    # diffusion, then the select inverter
+    # test steering under the tops' drain level: the tail switches with their drains right on the replica
+    # buses, and outside them the monitor switches, which share each top's strip
+    cell = mos_cell(canvas, switch, switch.w)
+    active = active_box(cell, canvas)
+    offsets = [(box.left + box.right) / 2 - active.left for box in shapes(cell, canvas, "m1")]
+    (left_bus, left_tail), (right_bus, right_tail) = sorted(((bus_a, tail_a), (bus_b, tail_b)))
+    left_switch = make_mos(canvas, one(tail_switches[left_tail]), left_bus - offsets[1], switch_y)
+    right_switch = make_mos(canvas, one(tail_switches[right_tail]), right_bus - offsets[0], switch_y,
+                            drain_first=True)
+    if right_switch.left - left_switch.right < 0.3:
+        raise SystemExit("the replica buses are too close for a tail switch over each")
+    sample = one(monitor_switches[top_a][0])
+    cell = mos_cell(canvas, sample, sample.w)
+    strips = [(box.left + box.right) / 2 for box in shapes(cell, canvas, "m1")]
+    length = active_box(cell, canvas).width() + (strips[1] - strips[0]) * (len(monitor_switches[top_a]) - 1)
+    left_stack = monitor_switches[tail_switches[left_tail].source]
+    right_stack = monitor_switches[tail_switches[right_tail].source]
+    left_parts, _ = series(canvas, left_stack, left_switch.left - 0.3 - length, switch_y, drain_first=True)
+    right_parts, _ = series(canvas, right_stack[::-1], right_switch.right + 0.3, switch_y)
+    for parts in (left_parts, right_parts):
+        widen_inner(canvas, parts)
+
+    # tails: each replica bus up to its switch's drain
+    strap = switch_y + switch.w / 2
+    for net, bus, drain in ((tail_a, bus_a, drain_a), (tail_b, bus_b, drain_b)):
+        canvas.vwire("m3", bus, drain - END, strap + END)
+        # the Metal2 pad lies flat, 0.56 um long for M2.d, to keep clear of the test_b line under it, and
+        # reaches away from the other tail
+        outward = 1 if bus == right_bus else -1
+        canvas.square("via1", bus, strap, VIA_SIZE["via1"])
+        canvas.square("m1", bus, strap, PAD["m1"])
+        canvas.hwire("m2", bus - outward * 0.16, bus + outward * 0.40, strap)
+        canvas.via(bus, strap, "m2", "m3", lower_pad=WIRE, upper_pad=WIRE)
+        canvas.pin(net, "m3", db.DBox(bus - WIRE / 2, strap - WIRE / 2, bus + WIRE / 2, strap + WIRE / 2))
+
+    # tops: the two switches' shared strips joined, and up on Metal1 into the nearest drain's drop from the
+    # track, since a via of their own would fall too near that drop's
+    for switch_column, stack_column in ((left_switch.columns[0], left_parts[-1].columns[1]),
+                                        (right_switch.columns[1], right_parts[0].columns[0])):
+        left_column, right_column = sorted((stack_column, switch_column), key=lambda column: column.x)
+        bridge(canvas, left_column, right_column)
+        at = min(upper["taps"][switch_column.net], key=lambda x: abs(x - switch_column.x))
+        if not left_column.x <= at <= right_column.x:
+            raise SystemExit(f"no drain of {switch_column.net} drops over its switches' shared strips")
+        canvas.rect("m1", min(at, switch_column.x) - 0.08, switch_column.y0, max(at, switch_column.x) + 0.08,
+                    switch_column.y1)
+        canvas.rect("m1", at - 0.08, switch_column.y0, at + 0.08, drain_y)
+
+    # gates under the row: the tail switches on one poly bar, its contact under the right one's top strip, so
+    # that the test_b line crosses no tail, and each monitor stack on a bar of its own
+    for part in (left_switch, right_switch):
+        (x0, x1), = part.gates
+        canvas.rect("poly", x0, test_y, x1, part.bottom)
+    test_x = right_switch.columns[1].x
+    canvas.rect("poly", left_switch.gates[0][0], test_y - 0.15, test_x + 0.15, test_y + 0.15)
+    canvas.square("cont", test_x, test_y, CONT)
+    canvas.square("m1", test_x, test_y, 0.30)
+    canvas.via(test_x, test_y, "m1", "m2", upper_pad=WIRE)
+    select_pads = []
+    for parts in (left_parts, right_parts):
+        for part in parts:
+            (x0, x1), = part.gates
+            canvas.rect("poly", x0, select_y, x1, part.bottom)
+        canvas.rect("poly", parts[0].gates[0][0], select_y - 0.15, parts[-1].gates[0][1], select_y + 0.15)
+        at = sum(parts[len(parts) // 2].gates[0]) / 2
+        canvas.square("cont", at, select_y, CONT)
+        canvas.square("m1", at, select_y, 0.30)
+        select_pads.append(at)
+
+    # idac_mon from both stacks' outer strips to a riser outside the left tie, and up to its pin
+    rise = left_tie - 0.6
+    pin_y = above[over[-1]][0]
+    outer = [left_parts[0].columns[0], right_parts[-1].columns[1]]
+    for column in outer:
+        canvas.rect("m1", column.x - 0.08, monitor_y, column.x + 0.08, column.y1)
+        canvas.via(column.x, monitor_y, "m1", "m2", upper_pad=WIRE)
+    canvas.hwire("m2", rise - END, outer[-1].x + END, monitor_y)
+    canvas.vwire("m1", rise, monitor_y - 0.15, pin_y + 0.15, 0.16)
+    for y in (monitor_y, pin_y):
+        canvas.rect("m1", rise - WIRE / 2, y - 0.15, rise + WIRE / 2, y + 0.15)
+        canvas.via(rise, y, "m1", "m2", lower_pad=WIRE, upper_pad=WIRE)
+    canvas.hwire("m2", rise - 0.6, rise + END, pin_y)
+    canvas.pin(idac_mon, "m2", db.DBox(rise - WIRE / 2, pin_y - WIRE / 2, rise + WIRE / 2, pin_y + WIRE / 2))
+
+    # select inverter right of the tops, its gates on the dac_test line and its output on the test_b line
     steer_x = right_tie + 2.0
-    steer_y = vss_high + STEER_RISE
-    sequence = [(steering[run_gate, vss], True), (steering[copy_net, run_gate], True),
-                (steering[copy_net, monitor_gate], False), (steering[monitor_gate, vss], False)]
-    cursor, groups_of_parts = steer_x, []
-    for stack, backwards in sequence:
-        parts, cursor = series(canvas, stack[::-1] if backwards else stack, cursor, steer_y, drain_first=not backwards)
-        groups_of_parts.append(parts)
-    every_part = [part for parts in groups_of_parts for part in parts]
-    widen_inner(canvas, every_part)
-    high, low = steer_y + 0.75, steer_y - 0.45
-    top_pads, bottom_pads = [], []
-    for parts in groups_of_parts:
-        x0, x1 = parts[0].gates[0][0], parts[-1].gates[0][1]
-        middle = sum(parts[len(parts) // 2].gates[0]) / 2
-        if parts[0].gate_net == test_b:
-            canvas.rect("poly", x0, steer_y + 0.38, x1, steer_y + 0.90)
-            canvas.square("cont", middle, high, 0.16)
-            top_pads.append(middle)
-        elif parts[0].gate_net == dac_test:
-            canvas.rect("poly", x0, steer_y - 0.60, x1, steer_y - 0.08)
-            canvas.square("cont", middle, low, 0.16)
-            bottom_pads.append(middle)
-        else:
-            raise SystemExit(f"a test switch has its gate on {parts[0].gate_net}")
-    # the gate lines' strips rise on Metal1 across the inner nodes' tracks to their own lines
-    strips = {run_gate: groups_of_parts[1][0].columns[0], copy_net: groups_of_parts[2][0].columns[0],
-              monitor_gate: groups_of_parts[3][0].columns[0]}
-    for net, column in strips.items():
-        y, metal = above[net]
-        canvas.vwire("m1", column.x, column.y0, y + 0.15, 0.16)
-        canvas.rect("m1", column.x - WIRE / 2, y - 0.15, column.x + WIRE / 2, y + 0.15)
-        canvas.via(column.x, y, "m1", metal, lower_pad=WIRE, upper_pad=WIRE)
-        spines[net].append(column.x)
-
-    inverter_nmos = make_mos(canvas, one(inverter_n), every_part[-1].right + 1.0, steer_y)
+    inverter_y = select_y + 0.45
+    inverter_nmos = make_mos(canvas, one(inverter_n), steer_x, inverter_y)
     well_left = inverter_nmos.right + 0.41
-    inverter_pmos = make_mos(canvas, one(inverter_p), well_left + 0.31, steer_y, drain_first=True)
+    inverter_pmos = make_mos(canvas, one(inverter_p), well_left + 0.31, inverter_y, drain_first=True)
     out_x, out_y = bridge(canvas, inverter_nmos.columns[-1], inverter_pmos.columns[0])
-    canvas.rect("psd", inverter_pmos.left - 0.18, steer_y - 0.3, inverter_pmos.right + 0.18, inverter_pmos.top + 0.3)
+    canvas.rect("psd", inverter_pmos.left - 0.18, inverter_y - 0.3, inverter_pmos.right + 0.18,
+                inverter_pmos.top + 0.3)
     for part in (inverter_nmos, inverter_pmos):
-        x0, x1 = gate_pad(canvas, part, "bottom", low)
-        bottom_pads.append((x0 + x1) / 2)
-    for xs, y in ((top_pads, high), (bottom_pads, low)):
-        for x in xs:
-            canvas.via(x, y, "m1", "m2", upper_pad=WIRE)
-        canvas.hwire("m2", min(xs) - END, max(xs) + END, y)
+        x0, x1 = gate_pad(canvas, part, "bottom", select_y)
+        select_pads.append((x0 + x1) / 2)
+    for x in select_pads:
+        canvas.via(x, select_y, "m1", "m2", upper_pad=WIRE)
+    canvas.hwire("m2", min(select_pads) - END, max(select_pads) + END, select_y)
     canvas.via(out_x, out_y, "m1", "m2", upper_pad=WIRE)
-    canvas.vwire("m2", out_x, out_y - END, high + END)
-    canvas.hwire("m2", max(top_pads), out_x + END, high)
-    canvas.pin(dac_test, "m2", db.DBox(min(bottom_pads) - WIRE / 2, low - WIRE / 2, min(bottom_pads) + 0.3,
-                                       low + WIRE / 2))
+    canvas.vwire("m2", out_x, min(out_y, test_y) - END, max(out_y, test_y) + END)
+    canvas.hwire("m2", test_x - END, out_x + END, test_y)
+    # the pin sits on the far gate pad, where the macro's via stack keeps clear of the test_b line
+    pad_x = select_pads[-1]
+    canvas.pin(dac_test, "m2", db.DBox(pad_x - WIRE / 2, select_y - WIRE / 2, pad_x + WIRE / 2, select_y + WIRE / 2))
 
-    # ties of the steering row above its vss ends and its inverter, clear of the rising strips; the first
-    # down to the array's vss line
-    tie_y = steer_y + 1.3
+    # the inverter's ties above it, the substrate's down to the array's vss line
+    tie_y = inverter_y + 1.3
     tie_left = steer_x - 0.9
-    first_vss, last_vss = every_part[0].columns[0], every_part[-1].columns[1]
-    ptap(canvas, tie_left, first_vss.x + 0.4, tie_y)
-    ptap(canvas, last_vss.x - 0.4, inverter_nmos.right + 0.1, tie_y)
-    for column in (first_vss, last_vss, inverter_nmos.columns[0]):
-        run_column(canvas, column, tie_y)
+    ptap(canvas, tie_left, inverter_nmos.right + 0.1, tie_y)
+    run_column(canvas, inverter_nmos.columns[0], tie_y)
     canvas.vwire("m1", tie_left + 0.15, vss_high, tie_y, 0.30)
-    bridge_x = last_vss.x - 0.25
-    for at in (tie_left + 0.15, bridge_x):
-        canvas.via(at, tie_y, "m1", "m2", upper_pad=WIRE)
-    canvas.hwire("m2", tie_left + 0.15 - END, bridge_x + END, tie_y)
     ntap(canvas, inverter_pmos.left - 0.05, inverter_pmos.right + 0.05, tie_y)
     run_column(canvas, inverter_pmos.columns[-1], tie_y)
-    canvas.rect("nwell", well_left, steer_y - 0.5, inverter_pmos.right + 0.31, tie_y + 0.45)
+    canvas.rect("nwell", well_left, inverter_y - 0.5, inverter_pmos.right + 0.31, tie_y + 0.45)
     vdd_x = rows[0].left - 0.4
     canvas.hwire("m1", inverter_pmos.right, vdd_x + 0.15, tie_y, 0.30)
     land(canvas, vdd_x, tie_y, "m1", ntap_y, "m1")
