@@ -480,7 +480,7 @@ def sample_header(text, seed):
 
 def transfer(workdir, header, netlist, trim, label):
     cases = [(f"{label}_code{code}", code, trim_bench.HOLD_V) for code in DAC_CODES]
-    run_ngspice(trim_bench.deck(header, netlist, cases, trim), label, workdir)
+    run_ngspice(trim_bench.deck(header, netlist, cases, trim, trim_bench.TYPICAL_VDD), label, workdir)
     return [trim_bench.read_current_na(workdir / f"{name}.txt") for name, _, _ in cases]
 
 

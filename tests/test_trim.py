@@ -305,7 +305,7 @@ def instance_nodes(deck_text, instance):
 @pytest.mark.parametrize("instance, cell", [("xdac", "dac8"), ("xbias", "bias_trim"), ("xcore", "csa_core")])
 def test_deck_follows_the_port_lists(instance, cell):
     cells = Path(__file__).resolve().parents[1] / "cells"
-    text = bench.deck("header.sp", "netlist.sp", [("fs", 255, bench.HOLD_V)], 16)
+    text = bench.deck("header.sp", "netlist.sp", [("fs", 255, bench.HOLD_V)], 16, 1.2)
     nodes, name = instance_nodes(text, instance)
     ports = subcircuit_ports(cells / f"{cell}.spice", cell)
     channel = " ".join(line.split(maxsplit=1)[1] for line in (cells / "livenc_channel.spice").read_text()
@@ -318,15 +318,15 @@ def test_deck_follows_the_port_lists(instance, cell):
 
 def test_every_deck_holds_the_same_channel():
     # the mismatch draws follow the netlist, so the trim and the corner must see one channel
-    monitor = bench.deck("typical.sp", "netlist.sp", [("fs", 255, bench.HOLD_V)], 16)
-    tails = bench.deck("corner.sp", "netlist.sp", [("fs", 255, None)], 9)
+    monitor = bench.deck("typical.sp", "netlist.sp", [("fs", 255, bench.HOLD_V)], 16, 1.2)
+    tails = bench.deck("corner.sp", "netlist.sp", [("fs", 255, None)], 9, 1.14)
     instances = [line for line in monitor.splitlines() if line.startswith("x")]
     assert instances == [line for line in tails.splitlines() if line.startswith("x")]
     assert len(instances) == len(bench.channel_instances())
 
 
 def test_tails_case_reads_the_net_sink_in_normal_mode():
-    text = bench.deck("header.sp", "netlist.sp", [("tails", 255, None)], 16)
+    text = bench.deck("header.sp", "netlist.sp", [("tails", 255, None)], 16, 1.2)
     assert "alterparam dac_test = 0" in text
     assert "let sink = -(i(vmeter_tail_a) + i(vmeter_tail_b) + i(vmeter_deg_bias))" in text
     assert "wrdata tails.txt sink" in text
@@ -334,12 +334,46 @@ def test_tails_case_reads_the_net_sink_in_normal_mode():
 
 
 def test_monitor_case_holds_idac_mon_in_test_mode():
-    text = bench.deck("header.sp", "netlist.sp", [("low", 1, 0.15)], 16)
+    text = bench.deck("header.sp", "netlist.sp", [("low", 1, 0.15)], 16, 1.26)
     assert "alterparam code = 1" in text
     assert "alterparam dac_test = 1" in text
     assert "alterparam vmon = 0.15" in text
     assert "wrdata low.txt i(vmon)" in text
     assert ".param code=255 trim=16 " in text
+    assert "alter @vtest" not in text
+
+
+def test_monitor_case_from_rest_steps_dac_test():
+    text = bench.deck("header.sp", "netlist.sp", [("low", 1, 0.15)], 16, 1.26, from_rest=True)
+    assert "alterparam dac_test = 0" in text
+    assert "alter @vtest[pwl] = [ 0 0 1e-06 0 2e-06 1.26 ]" in text
+    assert f"tran {bench.TEST_STEP_S:g} {bench.STOP_S}" in text
+
+
+def test_failed_run_is_taken_again_from_rest(tmp_path, monkeypatch):
+    decks = []
+
+    def fake_run(text, name, workdir):
+        decks.append(name)
+        if "alter @vtest" not in text:
+            raise bench.BenchError(f"ngspice failed on {name}")
+        write_trace(workdir / "monitor.txt", 256.0)
+
+    monkeypatch.setattr(bench, "run_ngspice", fake_run)
+    readings = bench.read_cases(partial(bench.deck, "header.sp", "cells.sp", trim=16, vdd=1.2),
+                                [("monitor", 255, 0.15)], "trim_typical", tmp_path)
+    assert decks == ["trim_typical", "trim_typical_from_rest"]
+    assert readings["monitor"] == pytest.approx(256.0)
+
+
+def test_run_that_fails_both_ways_fails(tmp_path, monkeypatch):
+    def fake_run(text, name, workdir):
+        raise bench.BenchError(f"ngspice failed on {name}")
+
+    monkeypatch.setattr(bench, "run_ngspice", fake_run)
+    with pytest.raises(bench.BenchError):
+        bench.read_cases(partial(bench.deck, "header.sp", "cells.sp", trim=16, vdd=1.2),
+                         [("monitor", 255, 0.15)], "trim_typical", tmp_path)
 
 
 @pytest.mark.parametrize("full_scale, error", [(255.0, 0.0), (267.75, 5.0), (242.25, 5.0), (127.5, 50.0)])
@@ -353,7 +387,7 @@ def test_unsettled_case_runs_again_on_a_longer_record(tmp_path, monkeypatch):
     def fake_run(text, name, workdir):
         decks.append(name)
         if name.endswith("_long"):
-            assert f"tran {bench.STEP_S} {bench.LONG_STOP_S}" in text
+            assert f"tran {bench.TEST_STEP_S:g} {bench.LONG_STOP_S}" in text
             time = np.linspace(0, bench.LONG_STOP_S, 201)
             np.savetxt(workdir / "slow.txt", np.column_stack([time, np.full_like(time, -1.05e-9)]))
         else:
@@ -362,7 +396,7 @@ def test_unsettled_case_runs_again_on_a_longer_record(tmp_path, monkeypatch):
 
     monkeypatch.setattr(bench, "run_ngspice", fake_run)
     cases = [("fast", 255, 0.2), ("slow", 1, 0.2)]
-    readings = bench.read_cases(partial(bench.deck, "header.sp", "cells.sp", trim=16), cases, "trim_corner", tmp_path)
+    readings = bench.read_cases(partial(bench.deck, "header.sp", "cells.sp", trim=16, vdd=1.2), cases, "trim_corner", tmp_path)
     assert decks == ["trim_corner", "trim_corner_long"]
     assert readings["fast"] == pytest.approx(255.0)
     assert readings["slow"] == pytest.approx(1.05)
@@ -376,7 +410,7 @@ def test_settled_cases_run_once(tmp_path, monkeypatch):
         write_trace(workdir / "fast.txt", 255.0)
 
     monkeypatch.setattr(bench, "run_ngspice", fake_run)
-    assert bench.read_cases(partial(bench.deck, "header.sp", "cells.sp", trim=16), [("fast", 255, 0.2)],
+    assert bench.read_cases(partial(bench.deck, "header.sp", "cells.sp", trim=16, vdd=1.2), [("fast", 255, 0.2)],
                             "trim_corner", tmp_path) == {
         "fast": pytest.approx(255.0)}
     assert decks == ["trim_corner"]
@@ -390,7 +424,7 @@ def test_case_still_unsettled_on_the_longer_record_fails(tmp_path, monkeypatch):
 
     monkeypatch.setattr(bench, "run_ngspice", fake_run)
     with pytest.raises(bench.Unsettled):
-        bench.read_cases(partial(bench.deck, "header.sp", "cells.sp", trim=16), [("slow", 1, 0.2)],
+        bench.read_cases(partial(bench.deck, "header.sp", "cells.sp", trim=16, vdd=1.2), [("slow", 1, 0.2)],
                          "trim_corner", tmp_path)
 
 
@@ -405,7 +439,7 @@ def test_case_with_no_current_runs_again_on_the_longer_record(tmp_path, monkeypa
         np.savetxt(workdir / "dead.txt", np.column_stack([time, current]))
 
     monkeypatch.setattr(bench, "run_ngspice", fake_run)
-    readings = bench.read_cases(partial(bench.deck, "header.sp", "cells.sp", trim=16), [("dead", 20, 0.2)],
+    readings = bench.read_cases(partial(bench.deck, "header.sp", "cells.sp", trim=16, vdd=1.2), [("dead", 20, 0.2)],
                                      "trim_corner", tmp_path)
     assert decks == ["trim_corner", "trim_corner_long"]
     assert readings["dead"] == pytest.approx(20.5)
@@ -419,5 +453,5 @@ def test_case_with_no_current_on_the_longer_record_fails(tmp_path, monkeypatch):
 
     monkeypatch.setattr(bench, "run_ngspice", fake_run)
     with pytest.raises(bench.NoCurrent):
-        bench.read_cases(partial(bench.deck, "header.sp", "cells.sp", trim=16), [("dead", 20, 0.2)],
+        bench.read_cases(partial(bench.deck, "header.sp", "cells.sp", trim=16, vdd=1.2), [("dead", 20, 0.2)],
                                      "trim_corner", tmp_path)

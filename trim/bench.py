@@ -21,6 +21,9 @@ STOP_S = 100e-6
 LONG_STOP_S = 2e-3
 STEP_S = 0.5e-6
 SETTLE_TOLERANCE = 2e-3
+TEST_AT_S = 1e-6
+TEST_STEP_S = 1e-7
+TYPICAL_VDD = 1.2
 CDET = "30f"
 LEAKAGE = "1n"
 
@@ -75,19 +78,28 @@ class NoCurrent(BenchError):
     pass
 
 
-def deck(header_path, netlist_path, cases, trim, stop=STOP_S):
+def deck(header_path, netlist_path, cases, trim, vdd, stop=STOP_S, from_rest=False):
     """The channel at rest, one transient a case. A case (name, code, None) reads the net current
     that dac8 sinks from the tails in normal mode; the current that dac8 sources on deg_bias reaches
     the tails through the degeneration replicas and is sunk again, so it is taken out. A case
-    (name, code, level) reads idac_mon held at that level in test mode. Each trace is written as
-    the negative current that read_current_na takes."""
+    (name, code, level) reads idac_mon held at that level in test mode, from an operating point in
+    test mode, or with from_rest from the rest point through a step of dac_test. Each trace is
+    written as the negative current that read_current_na takes."""
     meters = " + ".join(f"i(vmeter_{net})" for net in METERED)
     runs = []
     for name, code, level in cases:
-        test = int(level is not None)
-        runs += [f"alterparam code = {code}", f"alterparam dac_test = {test}",
-                 f"alterparam vmon = {HOLD_V if level is None else level}", "reset", f"tran {STEP_S} {stop}"]
-        runs += [f"wrdata {name}.txt i(vmon)"] if test else [f"let sink = -({meters})", f"wrdata {name}.txt sink"]
+        test = level is not None
+        runs += [f"alterparam code = {code}", f"alterparam vmon = {level if test else HOLD_V}",
+                 f"alterparam dac_test = {int(test and not from_rest)}", "reset"]
+        if not test:
+            runs += [f"tran {STEP_S} {stop}", f"let sink = -({meters})", f"wrdata {name}.txt sink"]
+        elif not from_rest:
+            runs += [f"tran {STEP_S} {stop}", f"wrdata {name}.txt i(vmon)"]
+        else:
+            # the step is taken on a fine time step, since a coarse one over the edge can fail
+            # to converge as well
+            runs += [f"alter @vtest[pwl] = [ 0 0 {TEST_AT_S:g} 0 {2 * TEST_AT_S:g} {vdd:g} ]",
+                     f"tran {TEST_STEP_S:g} {stop}", f"wrdata {name}.txt i(vmon)"]
 
     body = [
         "* trim bench",
@@ -140,11 +152,16 @@ def read_current_na(path, stop=STOP_S):
 
 
 def read_cases(build, cases, name, workdir):
-    """The settled sink current of each case in nA, from the decks that build(cases, stop) writes.
-    A case that has not settled, or that sinks nothing, is run again on a record twenty times as
-    long, since a lost operating point leaves the DAC reference's filter node to charge from its
-    4 nA branch, which takes longer than the normal record and keeps the DAC off meanwhile."""
-    run_ngspice(build(cases, stop=STOP_S), name, workdir)
+    """The settled sink current of each case in nA, from the decks that build(cases, stop=...,
+    from_rest=...) writes. Where ngspice fails, as an operating point in test mode can at ss_cold,
+    the cases run again with test mode entered from the rest point, which is slower. A case that
+    has not settled, or that sinks nothing, is run again that way on a record twenty times as long,
+    since a lost operating point leaves the DAC reference's filter node to charge from its 4 nA
+    branch, which takes longer than the normal record and keeps the DAC off meanwhile."""
+    try:
+        run_ngspice(build(cases, stop=STOP_S), name, workdir)
+    except BenchError:
+        run_ngspice(build(cases, stop=STOP_S, from_rest=True), f"{name}_from_rest", workdir)
     readings, slow = {}, []
     for case in cases:
         try:
@@ -152,7 +169,7 @@ def read_cases(build, cases, name, workdir):
         except (Unsettled, NoCurrent):
             slow.append(case)
     if slow:
-        run_ngspice(build(slow, stop=LONG_STOP_S), f"{name}_long", workdir)
+        run_ngspice(build(slow, stop=LONG_STOP_S, from_rest=True), f"{name}_long", workdir)
         for case in slow:
             readings[case[0]] = read_current_na(workdir / f"{case[0]}.txt", LONG_STOP_S)
     return readings
@@ -172,14 +189,18 @@ def main():
                                       need_res=bool(os.environ.get("SIGNOFF_RES")),
                                       need_cap=bool(os.environ.get("SIGNOFF_CAP"))))
     cases = [("typical_monitor", CODES, HOLD_V), ("typical_tails", CODES, None)]
-    readings = read_cases(partial(deck, typical, netlist, trim=MID_TRIM), cases, "trim_typical", workdir)
+    readings = read_cases(partial(deck, typical, netlist, trim=MID_TRIM, vdd=TYPICAL_VDD), cases,
+                          "trim_typical", workdir)
     code = code_for(readings["typical_monitor"])
     untrimmed_na = readings["typical_tails"]
 
     # held code at the corner
+    vdd = float(os.environ.get("SIGNOFF_VDD", "nan"))
+    if not vdd > 0:
+        raise BenchError("SIGNOFF_VDD gives no supply voltage")
     cases = [("corner_tails", CODES, None), ("corner_monitor", CODES, HOLD_V), ("corner_code1", 1, HOLD_V),
              ("corner_code20", 20, HOLD_V), ("corner_low", CODES, 0.15), ("corner_high", CODES, 0.35)]
-    readings = read_cases(partial(deck, header, netlist, trim=code), cases, "trim_corner", workdir)
+    readings = read_cases(partial(deck, header, netlist, trim=code, vdd=vdd), cases, "trim_corner", workdir)
 
     full_scale = readings["corner_tails"]
     monitor = readings["corner_monitor"]
