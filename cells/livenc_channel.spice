@@ -16,9 +16,9 @@ xwires in amp_out tail_a tail_b deg_bias vbp vcp vcn vbp_sf vbn_dac out vss chan
 * leaves' own; the wire inside each drawn leaf is extracted
 cw_in in vss 2.4f
 cw_amp_out amp_out vss 2.0f
-cw_tail_a tail_a vss 3.1f
-cw_tail_b tail_b vss 2.2f
-cw_deg_bias deg_bias vss 9.7f
+cw_tail_a tail_a vss 3.0f
+cw_tail_b tail_b vss 2.0f
+cw_deg_bias deg_bias vss 9.6f
 cw_vbp vbp vss 36.5f
 cw_vcp vcp vss 45.8f
 cw_vcn vcn vss 56.3f

@@ -66,11 +66,13 @@ Pins
      - DAC unit trim, trim0 the LSB, 16 at mid-range.
    * - dac_test
      - static input
-     - High steers the DAC current from the tails to idac_mon. The DAC's
-       output tops are switched at their gates, so no switch sits on a tail.
+     - High steers the DAC current from the tails to idac_mon. Switches on
+       the output tops' drains steer it, so the reading comes through the
+       same devices that feed the tails.
    * - idac_mon
      - analog output
-     - DAC current in test, to be held near 0.23 V, the tails' rest at tt.
+     - DAC current in test, to be held near 0.15 V, the tails' rest at
+       code 255 at tt.
    * - vdd, vss
      - supply
      - 1.2 V and ground.
@@ -445,7 +447,7 @@ is shortest at the highest codes, 106 ns at code 255 against 187 ns at code 20.
 Trim procedure
 --------------
 
-1. Set dac_test high, code 255 and trim 16, and hold idac_mon near 0.23 V.
+1. Set dac_test high, code 255 and trim 16, and hold idac_mon near 0.15 V.
 2. Read the current into idac_mon in nA.
 3. Run ``python3 -m trim.trim READING``, or give it a file of one reading a
    line, one line per pixel. It prints the trim code for each reading.
@@ -608,8 +610,8 @@ bench of the leaf alone.
      - signoff/csa_core.toml
    * - dac8
      - 18,830 um2
-     - code 20 less code 0, 20.7 to 21.1 nA
-     - 2,979 fF
+     - code 20 less code 0, 20.8 to 21.2 nA
+     - 2,774 fF
      - signoff/dac8.toml
    * - pmos_sf
      - 69 um2
@@ -626,11 +628,12 @@ In csa_core the pair MK1 and MK2 and the mirror MD and MC are each in common
 centroid. In dac8 the bit units, the two degeneration units and the two
 replica-sink units share one array with each bit group in common centroid
 about its centre and a ring of dummy units. The bottoms of the two output
-composites are interleaved with the diode's bottom in common centroid, and so
-are the tops, level by level, apart from the two levels next to the tails. The
-PMOS diode and copy are ABBA. The follower of pmos_sf sits in its own n-well
+composites are interleaved with the diode's bottom in common centroid. The two
+output tops stand in common centroid between the halves of the diode's top,
+and the four steering switches sit in a row below them, each tail switch with
+its drain on its tail's bus. The PMOS diode and copy are ABBA. The follower of pmos_sf sits in its own n-well
 tied to out. dac8 is simulated as Magic's netlist with its exactly parallel
-devices merged into 164 instances.
+devices merged into 148 instances.
 
 In bias_trim the reference diode, the 52 fixed units, the five trim strings
 and the three replica sinks share one array of 0.3 um unit columns whose
@@ -716,7 +719,7 @@ edge, from the lower left corner.
      - 95.61, 109.40 um
    * - dac_test
      - top
-     - 151.71 um
+     - 138.73 um
    * - iref
      - left
      - 57.30 um
@@ -751,29 +754,29 @@ less the sum over the leaves' own extractions.
      - 2 fF
      - 2.4 fF
    * - amp_out
-     - 15.00 fF
-     - 13.01 fF
-     - 1.99 fF
+     - 15.01 fF
+     - 13.06 fF
+     - 1.95 fF
      - 2 fF
      - 2.0 fF
    * - tail_a
-     - 10.65 fF
-     - 7.52 fF
-     - 3.13 fF
+     - 9.34 fF
+     - 6.35 fF
+     - 2.99 fF
      - 1 fF
-     - 3.1 fF
+     - 3.0 fF
    * - tail_b
-     - 10.81 fF
-     - 8.63 fF
-     - 2.18 fF
+     - 9.35 fF
+     - 7.31 fF
+     - 2.04 fF
      - 1 fF
-     - 2.2 fF
+     - 2.0 fF
    * - deg_bias
-     - 18.99 fF
-     - 9.32 fF
-     - 9.67 fF
+     - 16.99 fF
+     - 7.44 fF
+     - 9.55 fF
      - 0.5 fF
-     - 9.7 fF
+     - 9.6 fF
    * - vbp
      - 113.3 fF
      - 76.8 fF
@@ -814,11 +817,12 @@ less the sum over the leaves' own extractions.
 The tails carried more wire than channel_wires had assumed, 2 to 3 fF each,
 and the biases far more, since they run about 230 um from bias_trim to csa_core and
 pmos_sf. The two tails end up within 0.2 fF of each other. The macro's wiring
-adds no coupling from a code bit, a trim bit or dac_test to in, amp_out, the
-tails or the biases, and 0.05 fF from dac_test to deg_bias. DRC and LVS of the
+adds no coupling from a code bit or a trim bit to in, amp_out, the tails or
+the biases, 0.01 fF from dac_test to each tail and 0.05 fF from dac_test to
+deg_bias. DRC and LVS of the
 macro pass in ``signoff run signoff/livenc_macro.toml``, which flattens the
-leaves. Magic's extraction holds 17,298 devices, which the merge turns into 497
-instances with all 5,312 capacitors kept. channel_wires now holds the wiring
+leaves. Magic's extraction holds 17,145 devices, which the merge turns into 481
+instances with all 5,117 capacitors kept. channel_wires now holds the wiring
 between the leaves as drawn, so that signoff/livenc.toml simulates the loads
 that the macro has. With it the undershoot at ff_hot rose from 0.74 to 0.95 mV
 and the code-255 margin at ss_passives_bcs fell from 48.6 to 47.6 deg.

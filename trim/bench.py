@@ -16,7 +16,7 @@ from command import (METERED, BenchError, channel_instances, environment, fixtur
 LSB_NA = 1.0
 CODES = 255
 MID_TRIM = 16
-HOLD_V = 0.23
+HOLD_V = 0.15
 STOP_S = 100e-6
 LONG_STOP_S = 2e-3
 STEP_S = 0.5e-6

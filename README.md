@@ -90,12 +90,12 @@ and a bench of the leaf alone):
 | leaf | configuration | function row | result (extracted) | area | wiring |
 |---|---|---|---|---|---|
 | csa_core | signoff/csa_core.toml | 1000 electrons return within 1000 ns | 202 ns at ff_hot | 967 um2 | 63 fF |
-| dac8 | signoff/dac8.toml | code 20 less code 0, 15 to 25 nA | 20.7 to 21.1 nA | 18,830 um2 | 2,979 fF |
+| dac8 | signoff/dac8.toml | code 20 less code 0, 15 to 25 nA | 20.8 to 21.2 nA | 18,830 um2 | 2,774 fF |
 | pmos_sf | signoff/pmos_sf.toml | gain at 1 MHz, at least 0.9 | 0.991 at ss_cold | 69.4 um2 | 4.2 fF |
 | bias_trim | signoff/bias_trim.toml | current of an M3 copy at 0.35 V of Vsd, 3.6 to 4.4 uA | 3.93 to 4.01 uA | 10,897 um2 | 2,620 fF |
 
-Magic's extraction of dac8 holds 2,681 devices, 562 of them shorted dummies,
-which the merge turns into 164 instances with every capacitor kept. That of
+Magic's extraction of dac8 holds 2,533 devices, 562 of them shorted dummies,
+which the merge turns into 148 instances with every capacitor kept. That of
 bias_trim holds 14,591 devices, 1,519 of them shorted dummies, which the merge
 turns into 321 instances. Its couplings under 0.1 fF, all between bias lines,
 lie on vss at both their nets (`--lump 0.1f --ground vss`), which keeps each
@@ -111,8 +111,8 @@ pulse bench on its extraction.
 | return of 1000 electrons at 30 fF, code 20 (macro_function) | at most 1000 ns | 220 ns | ff_hot |
 | area (macro_area) | reported | 50,830 um2, 260.8 by 194.9 um | |
 
-Magic's extraction of the macro holds 17,298 devices, which the merge turns
-into 497 instances with every capacitor kept. channel_wires in
+Magic's extraction of the macro holds 17,145 devices, which the merge turns
+into 481 instances with every capacitor kept. channel_wires in
 cells/livenc_channel.spice holds each net's capacitance in that extraction
 less the leaves' own, so that signoff/livenc.toml simulates the loads that the
 macro has. Before, it estimated 1 fF on each tail and 2 fF on most other nets.
