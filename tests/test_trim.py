@@ -366,6 +366,26 @@ def test_failed_run_is_taken_again_from_rest(tmp_path, monkeypatch):
     assert readings["monitor"] == pytest.approx(256.0)
 
 
+def test_long_record_that_fails_is_taken_again_from_rest(tmp_path, monkeypatch):
+    decks = []
+
+    def fake_run(text, name, workdir):
+        decks.append(name)
+        if name == "trim_corner":
+            write_trace(workdir / "dead.txt", 0.0)
+        elif "alter @vtest" not in text:
+            raise bench.BenchError(f"ngspice failed on {name}")
+        else:
+            time = np.linspace(0, bench.LONG_STOP_S, 201)
+            np.savetxt(workdir / "dead.txt", np.column_stack([time, np.full_like(time, -248e-9)]))
+
+    monkeypatch.setattr(bench, "run_ngspice", fake_run)
+    readings = bench.read_cases(partial(bench.deck, "header.sp", "cells.sp", trim=16, vdd=1.14),
+                                [("dead", 255, 0.35)], "trim_corner", tmp_path)
+    assert decks == ["trim_corner", "trim_corner_long", "trim_corner_long_from_rest"]
+    assert readings["dead"] == pytest.approx(248.0)
+
+
 def test_run_that_fails_both_ways_fails(tmp_path, monkeypatch):
     def fake_run(text, name, workdir):
         raise bench.BenchError(f"ngspice failed on {name}")
@@ -387,7 +407,7 @@ def test_unsettled_case_runs_again_on_a_longer_record(tmp_path, monkeypatch):
     def fake_run(text, name, workdir):
         decks.append(name)
         if name.endswith("_long"):
-            assert f"tran {bench.TEST_STEP_S:g} {bench.LONG_STOP_S}" in text
+            assert f"tran {bench.STEP_S} {bench.LONG_STOP_S}" in text
             time = np.linspace(0, bench.LONG_STOP_S, 201)
             np.savetxt(workdir / "slow.txt", np.column_stack([time, np.full_like(time, -1.05e-9)]))
         else:

@@ -151,17 +151,22 @@ def read_current_na(path, stop=STOP_S):
     return late_mean
 
 
+def run_cases(build, cases, stop, name, workdir):
+    """Run the cases with test mode from its own operating point, and where ngspice fails, as it
+    can at ss_cold, from the rest point, which is slower."""
+    try:
+        run_ngspice(build(cases, stop=stop), name, workdir)
+    except BenchError:
+        run_ngspice(build(cases, stop=stop, from_rest=True), f"{name}_from_rest", workdir)
+
+
 def read_cases(build, cases, name, workdir):
     """The settled sink current of each case in nA, from the decks that build(cases, stop=...,
-    from_rest=...) writes. Where ngspice fails, as an operating point in test mode can at ss_cold,
-    the cases run again with test mode entered from the rest point, which is slower. A case that
-    has not settled, or that sinks nothing, is run again that way on a record twenty times as long,
-    since a lost operating point leaves the DAC reference's filter node to charge from its 4 nA
-    branch, which takes longer than the normal record and keeps the DAC off meanwhile."""
-    try:
-        run_ngspice(build(cases, stop=STOP_S), name, workdir)
-    except BenchError:
-        run_ngspice(build(cases, stop=STOP_S, from_rest=True), f"{name}_from_rest", workdir)
+    from_rest=...) writes. A case that has not settled, or that sinks nothing, is run again on a
+    record twenty times as long, since a lost operating point leaves the DAC reference's filter
+    node to charge from its 4 nA branch, which takes longer than the normal record and keeps the
+    DAC off meanwhile."""
+    run_cases(build, cases, STOP_S, name, workdir)
     readings, slow = {}, []
     for case in cases:
         try:
@@ -169,7 +174,7 @@ def read_cases(build, cases, name, workdir):
         except (Unsettled, NoCurrent):
             slow.append(case)
     if slow:
-        run_ngspice(build(slow, stop=LONG_STOP_S, from_rest=True), f"{name}_long", workdir)
+        run_cases(build, slow, LONG_STOP_S, f"{name}_long", workdir)
         for case in slow:
             readings[case[0]] = read_current_na(workdir / f"{case[0]}.txt", LONG_STOP_S)
     return readings
