@@ -916,10 +916,9 @@ electrons, as 6,200 electrons do in the normal range. There out peaks at
 the headroom bench of ``make tails-record`` on csa_core's schematic, whose
 inner nets can be probed.
 
-In test mode the off tops leak into what they should not carry: 0.09 nA into
-idac_mon in normal mode and 0.01 nA into the tails in test mode at ff_hot, and
-under 2 pA at tt and ss_cold (off_tops bench, dac8 extracted, tails and
-idac_mon held at 0.23 V).
+The off steering switches leak under 1 pA into idac_mon in normal mode and
+into the tails in test mode at tt, ss_cold and ff_hot (off_tops bench of
+``make tails-record``, dac8 extracted, tails and idac_mon held at 0.23 V).
 
 Not met and not built
 ---------------------

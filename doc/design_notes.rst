@@ -661,3 +661,41 @@ MR is 2.7u/0.7u, which gives 2.1 MOhm at ss and 4.5 MOhm at ff at 0 C, and
 margin at ss_passives_bcs rose from 47.6 to 53.1 deg. The pulse at ff and 0 C
 now returns in 205 ns with 0.85 mV of undershoot, against 701 ns and 1.07 mV,
 and the return at ss_cold slowed from 136 to 166 ns.
+
+DAC full scale at the tails
+---------------------------
+
+The trim bench read the held code's full scale at idac_mon in test mode, held
+at 0.23 V beside tails held at the same level, so dac_lsb never saw what the
+tails get. Read at the tails of the channel at rest instead (net sink on
+meters at dac8's tail and deg_bias pins, 30 fF and 1 nA on in), the 30
+samples gave 6.09, 9.85 and 6.96 % at tt, ss_cold and ff_hot. Two causes
+separated the reading from the tails.
+
+The monitor path had tops of its own. A quarter of a top's mismatch reaches
+its composite's current, and the tails' current over the reading spread from
+0.940 to 1.033 at tt. dac8 now has one top on each inner node, on the copy
+line, and switches on the tops' drains steer them to the tails or to
+idac_mon. At tt the tails then get 0.9998 to 1.0043 times the reading.
+
+The tails rest at code 255 near 0.105, 0.155 and 0.21 V at ss_cold, tt and
+ff_hot, and the output composites are far from flat there. Swept alone at tt,
+they sink 5.2 % less at 0.10 V than at 0.20 V, about two and a half times what
+a weak-inversion sink loses at 3.9 UT. Composites eight times as wide or built
+of longer devices did not sharpen the knee. The trim now reads idac_mon at
+0.15 V, the tails' rest at tt, which centres the held code between the
+corners.
+
+With both changes (``signoff sim signoff/livenc.toml trim --samples 30``,
+dac8 and bias_trim extracted) the worst errors are 1.70, 5.37 and 4.99 %. From
+tt to ss_cold and ff_hot the tails' full scale moves by -3.2 and +2.7 % on
+average, while the reading at idac_mon held at 0.15 V moves by only -0.7 and
++1.0 %, and the spread about that has a sigma of 0.8 %. The sigma follows each sample's untrimmed
+error with a slope of 0.16 at ss_cold and -0.12 at ff_hot, as a threshold
+offset in weak inversion does when the temperature moves from 27 C. Two more
+attempts were recorded. Output composites twice as wide gave 4.91 % at
+ss_cold on the schematic's own draws, but moved the mean drift by only
+0.3 %, and the drawing grew to 22,750 um2 and failed rule LU.b. vref_k at
+0.36 V with the reading at 0.16 V lifted the tails and moved the mean drift at
+ss_cold to -2.7 %, but gave 5.11 % at ff_hot. The row stays open in
+signoff/pending.
