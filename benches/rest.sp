@@ -14,7 +14,9 @@ set num_threads=1
 * device names to probe; a vector dies with its plot, so readings cross resets in variables
 * test mode is reached by a transient that steps dac_test from the rest point, since an operating
 * point found afresh in test mode, with the tails carrying almost nothing, can fail to converge;
-* the current is the mean of the last microsecond of 39 us in test mode
+* the step takes 100 ns, since with a 10 ns edge ngspice can stop on a time step too small where the
+* tops' drain switches change over; the current is the mean of the last microsecond of 39 us in
+* test mode
 alterparam code=20
 reset
 op
@@ -22,7 +24,7 @@ let tail_mean = (v(xdut.tail_a) + v(xdut.tail_b)) / 2
 set tail_20_text = "$&tail_mean"
 let supply = v(vdd)
 alter vmon dc = $tail_20_text
-alter @vtest[pwl] = [ 0 0 1u 0 1.01u $&supply ]
+alter @vtest[pwl] = [ 0 0 1u 0 1.1u $&supply ]
 tran 20n 40u 0 50n
 meas tran mon_20 avg i(vmon) from=39u to=40u
 let current_20 = -mon_20
@@ -37,7 +39,7 @@ set tail_low_text = "$&tail_low"
 set tail_text = "$&tail_mean"
 let supply = v(vdd)
 alter vmon dc = $tail_text
-alter @vtest[pwl] = [ 0 0 1u 0 1.01u $&supply ]
+alter @vtest[pwl] = [ 0 0 1u 0 1.1u $&supply ]
 tran 20n 40u 0 50n
 meas tran mon_255 avg i(vmon) from=39u to=40u
 let current_255 = -mon_255

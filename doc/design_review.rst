@@ -11,8 +11,8 @@ the plan for the other leaves, the modes and the macro (cases B1 to B8, of
 which B1, B2, B6 and B8 concern the leaves and the macro built so far), the
 drawn DAC and follower from their runs (cases W1 to W7), the plan for the
 tails (cases T1 to T3, of which T3 belongs to the low-gain range and is not
-built yet), and the cases met while drawing bias_trim and the macro (M1 to
-M3). The
+built yet), the cases met while drawing bias_trim and the macro (M1 to M3),
+and the cases found on the drawn macro afterwards (A1 and A2). The
 table keeps each case that held, its severity, the change made and the test
 or run that covers it.
 
@@ -332,9 +332,8 @@ or run that covers it.
      - The ss crossing of the passives gave 39.8 deg at code 255 and 30 fF.
        With the lifted tails the DAC gives its full current there, and the
        margin fell to 32.5 deg.
-     - The degeneration replicas are 0.15u/2u against MR's 0.5u, so MR is
-       weakest at ss and cold, where the margin is least, while the baseline
-       shift at ff_hot stays under 27 mV.
+     - MR sits between the split tails with its gate one replica Vgs above
+       them, and its size and the replicas' now follow case A2.
      - stability_high_code at the corner ss_passives_bcs of
        signoff/livenc.toml, where every row without a corner list also runs,
        and ``make crossings``.
@@ -417,3 +416,16 @@ or run that covers it.
        couplings under 1 fF or 1 pF as well saves only 1.1 and 0.7 s of the
        deck, so the threshold stays at 0.1 fF.
      - ``make timing``, recorded in the README.
+   * - A1
+     - serious
+     - dac_lsb read idac_mon, not the tails. Read at the tails after the
+       trim at tt, the LSB error reached 9.9 % at ss_cold against 5 %.
+     - One top a branch, switched at its drain, and the reading at 0.15 V.
+       Still 5.37 %, listed unmet.
+     - dac_lsb over 30 samples at the tails.
+   * - A2
+     - serious
+     - At ff, 1.26 V and 0 C the baseline shift was 33.2 mV, with MR most
+       resistive there.
+     - Replicas of 0.5u/0.5u and MR of 2.7u/0.7u give 24.3 mV.
+     - baseline_shift_ff_cold in signoff/livenc.toml.
