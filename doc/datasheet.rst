@@ -142,32 +142,32 @@ The source is the channel with its four leaves extracted, from
      - Unit
      - Limit and source
    * - Charge gain at out
-     - 19.98
-     - 21.29
-     - 22.83
+     - 20.21
+     - 21.40
+     - 23.12
      - mV
      - at least 16
    * - Peaking time, 10 % to peak
-     - 23.2
-     - 25.7
-     - 28.2
+     - 23.8
+     - 26.0
+     - 28.4
      - ns
      - at most 100
    * - Return to within 1 mV
-     - 117
-     - 190
-     - 214
+     - 137
+     - 200
+     - 208
      - ns
      - at most 250 (return_fast)
    * - Undershoot
-     - 0.37
-     - 0.58
-     - 0.95
+     - 0.46
+     - 0.65
+     - 0.92
      - mV
      - at most 1
    * - ENC estimate, 1 kHz to 1 GHz
-     - 103
-     - 113
+     - 105
+     - 114
      - 121
      - e rms
      - at most 250
@@ -184,21 +184,21 @@ The source is the channel with its four leaves extracted, from
      - e rms
      - model, three corners
    * - Baseline shift, leakage 0 to 5 nA
-     - 17.4
-     - 22.9
-     - 26.9
+     - 19.4
+     - 23.9
+     - 26.7
      - mV
      - at most 30
    * - Baseline sigma, 30 samples
      -
-     - 3.42
+     - 3.50
      -
      - mV
      - tt, at most 5 (stretch)
    * - Deviation from a line, 1000 to 4000 e
-     - 0.39
+     - 0.38
      -
-     - 0.53
+     - 0.48
      - % FS
      - at most 2
    * - Power, excluding iref
@@ -208,13 +208,13 @@ The source is the channel with its four leaves extracted, from
      - uW
      - tt, at most 10
    * - Phase margin at code 20, cdet 0 and 30 fF
-     - 75.5
+     - 77.5
      -
      -
      - deg
      - at least 45
    * - Phase margin at codes 120 and 255
-     - 47.6
+     - 50.0
      -
      -
      - deg
@@ -226,13 +226,13 @@ The source is the channel with its four leaves extracted, from
      - us
      - at most 500
    * - Tail current at code 255 against 255 / 20 of code 20
-     - -4.16
-     - -2.89
-     - -2.89
+     - -4.26
+     - -2.84
+     - -2.84
      - %
      - -5 to +5 (tail_full_code)
    * - in minus tail_a, codes 5 and 20
-     - 131
+     - 133
      -
      -
      - mV
@@ -240,29 +240,29 @@ The source is the channel with its four leaves extracted, from
    * - DAC LSB error after trim, 30 samples
      -
      -
-     - 3.77
+     - 5.37
      - %
-     - at most 5
+     - at most 5, not met (ss_cold)
    * - DAC LSB error before trim, 30 samples
      -
      -
-     - 13.5
+     - 14.7
      - %
      - tt
    * - Full scale after trim, sigma of 30 samples
      -
-     - 1.69
+     - 1.25
      -
      - nA
      - tt
    * - Full-scale change, idac_mon 0.15 to 0.35 V
-     - 1.36
+     - 1.46
      -
-     - 3.17
+     - 3.21
      - %
-     - 100 samples, ``make trim-record``
+     - 30 samples, trim bench
    * - Model charge gain against transistors
-     - 0.56
+     - 0.61
      -
      - 1.19
      - %
@@ -280,15 +280,16 @@ about 2 fF of the DAC's drawn wiring. The pulse then returns without ringing
 at every corner.
 
 The records outside the sign-off, from ``make records``, ``make cdet-record``,
-``make crossings``, ``make tails-record`` and ``make noise-breakdown``, were
-made with bias_trim as its schematic and the earlier estimates of the wires
-between the leaves, and have not been run again on the drawn bias_trim. The
-sections below that quote them say so by naming their run. The trim record is
-the exception: it was run again on the drawn bias_trim.
+``make tails-record`` (apart from its off_tops bench) and ``make
+noise-breakdown``, were made with bias_trim as its schematic and the earlier
+estimates of the wires between the leaves, and have not been run again on the
+drawn bias_trim. The sections below that quote them say so by naming their
+run. ``make crossings`` was run again on the drawn leaves with the shared DAC
+tops.
 
-At the crossing ff, 1.26 V and 0 C, which is no corner of the sign-off,
-``make crossings`` gives a return of 292 ns, beyond the 250 ns of the
-return_fast row. That case stands in signoff/pending.
+At the crossing ff, 1.26 V and 0 C the baseline shift is 24.3 mV (row
+baseline_shift_ff_cold), and ``make crossings`` gives a return of 201 ns with
+0.90 mV of undershoot there.
 
 Detector capacitance
 --------------------
@@ -391,17 +392,17 @@ tails above that at code 255 at every corner. The tails rest as follows
      - 228
      - 171
      - 299
-     - 170
+     - 171
    * - Tails at code 255, mV
      - 155
      - 104
      - 216
      - 104
    * - Current at code 255 against 255 / 20 of code 20
-     - -2.89 %
-     - -4.16 %
-     - -3.37 %
-     - -4.06 %
+     - -2.84 %
+     - -4.26 %
+     - -4.01 %
+     - -4.12 %
 
 The table below gives the codes over which the tail current stays within 5 %
 of the code times the LSB that code 20 shows, and in minus tail_a at rest,
@@ -605,7 +606,7 @@ bench of the leaf alone.
      - Configuration
    * - csa_core
      - 967 um2
-     - return within 1000 ns, at most 202 ns
+     - return within 1000 ns, at most 201 ns
      - 63 fF
      - signoff/csa_core.toml
    * - dac8
@@ -824,8 +825,7 @@ macro pass in ``signoff run signoff/livenc_macro.toml``, which flattens the
 leaves. Magic's extraction holds 17,145 devices, which the merge turns into 481
 instances with all 5,117 capacitors kept. channel_wires now holds the wiring
 between the leaves as drawn, so that signoff/livenc.toml simulates the loads
-that the macro has. With it the undershoot at ff_hot rose from 0.74 to 0.95 mV
-and the code-255 margin at ss_passives_bcs fell from 48.6 to 47.6 deg.
+that the macro has.
 
 The macro's own bench (benches/macro.sp) drives the extracted macro from the
 channel's bench sources with 1000 electrons at 30 fF, code 20, trim 16 and
@@ -843,20 +843,20 @@ devices merged.
      - Undershoot
      - Return (macro_function)
    * - tt
-     - 20.95 mV
-     - 25.3 ns
-     - 0.56 mV
-     - 195 ns
+     - 21.05 mV
+     - 25.6 ns
+     - 0.61 mV
+     - 204 ns
    * - ss_cold
-     - 19.71 mV
-     - 22.9 ns
-     - 0.36 mV
-     - 140 ns
+     - 19.92 mV
+     - 23.5 ns
+     - 0.44 mV
+     - 166 ns
    * - ff_hot
-     - 22.32 mV
-     - 27.8 ns
-     - 0.89 mV
-     - 220 ns
+     - 22.38 mV
+     - 28.0 ns
+     - 0.85 mV
+     - 213 ns
 
 The macro is delivered in these views. The GDS, the extraction and the LEF
 are built by ``make layout`` and never committed, apart from the LEF, which is
@@ -923,8 +923,12 @@ into the tails in test mode at tt, ss_cold and ff_hot (off_tops bench of
 Not met and not built
 ---------------------
 
-signoff/pending lists what remains open. No row of the specification is
-missed. These targets of the design review are not met.
+signoff/pending lists what remains open. One row of the specification is
+missed: the DAC LSB error after trim reaches 5.37 % at ss_cold and 4.99 % at
+ff_hot over 30 samples, against 5 %, after three recorded attempts. The
+held code's full scale moves from tt by -3.2 % to ss_cold and +2.7 % to
+ff_hot on average, and by a sigma of 0.8 % that follows each sample's error
+before trim. These targets of the design review are not met either.
 
 .. list-table::
    :header-rows: 1
@@ -935,10 +939,7 @@ missed. These targets of the design review are not met.
      - Best figure
    * - Full-scale change at idac_mon
      - 1 %
-     - 1.36 to 3.17 % over 100 samples, the most at ff_hot
-   * - Return at ff, 1.26 V, 0 C
-     - 250 ns
-     - 292 ns (``make crossings``)
+     - 1.46 to 3.21 % over 30 samples, the most at ff_hot
 
 The test injection, the low-gain range and the radiation-tolerant layout are
 not built.

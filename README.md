@@ -43,53 +43,51 @@ corner list at ss_passives_bcs too.
 
 | row | limit | result | where |
 |---|---|---|---|
-| return to baseline, 1000 electrons (function) | at most 1000 ns | 214 ns | ff_hot |
-| charge gain | at least 16 mV | 19.98 mV | ss_cold |
+| return to baseline, 1000 electrons (function) | at most 1000 ns | 208 ns | ff_hot |
+| charge gain | at least 16 mV | 20.21 mV | ss_cold |
 | ENC estimate | at most 250 e (stretch 160) | 121 e | ff_hot |
-| peaking time, 10 % to peak | at most 100 ns | 28.2 ns | ff_hot |
-| baseline shift, leakage 0 to 5 nA | at most 30 mV | 26.9 mV | ff_hot |
-| baseline sigma, 30 samples (stretch) | at most 5 mV | 3.42 mV | tt |
-| linearity, 1000 to 4000 electrons | at most 2 % | 0.53 % | ss_passives_bcs |
-| DAC LSB error after trim, 30 samples | at most 5 % | 3.77 % | ss_cold, sample 15 |
-| DAC LSB error before trim, 30 samples | reported | 13.5 % largest | tt |
-| full scale after trim, sigma of 30 samples | reported | 1.69 nA | tt |
+| peaking time, 10 % to peak | at most 100 ns | 28.4 ns | ff_hot |
+| baseline shift, leakage 0 to 5 nA | at most 30 mV | 26.7 mV | ff_hot |
+| baseline shift at ff, 1.26 V, 0 C (baseline_shift_ff_cold) | at most 30 mV | 24.3 mV | ff_hot at 0 C |
+| baseline sigma, 30 samples (stretch) | at most 5 mV | 3.50 mV | tt |
+| linearity, 1000 to 4000 electrons | at most 2 % | 0.48 % | ss_passives_bcs |
+| DAC LSB error after trim, 30 samples | at most 5 % | 5.37 %, not met | ss_cold, sample 4 |
+| DAC LSB error before trim, 30 samples | reported | 14.7 % largest | tt |
+| full scale after trim, sigma of 30 samples | reported | 1.25 nA | tt |
 | power at 1.2 V, 27 C | at most 10 uW | 8.00 uW | tt |
-| phase margin at code 20, cdet 0 and 30 fF | at least 45 deg | 75.5 deg | ss_passives_bcs, 30 fF |
-| phase margin at codes 120 and 255 (stability_high_code) | at least 45 deg | 47.6 deg | ss_passives_bcs, 30 fF, code 255 |
+| phase margin at code 20, cdet 0 and 30 fF | at least 45 deg | 77.5 deg | ss_passives_bcs, 30 fF |
+| phase margin at codes 120 and 255 (stability_high_code) | at least 45 deg | 50.0 deg | ss_passives_bcs, 30 fF, code 255 |
 | start-up to within 5 mV | at most 500 us | 229 us | ss_cold |
-| undershoot after the pulse (undershoot) | at most 1 mV | 0.95 mV | ff_hot |
-| return to baseline (return_fast) | at most 250 ns | 214 ns | ff_hot |
-| tail current at code 255 against 255 / 20 of code 20 (tail_full_code) | -5 to +5 % | -4.16 % | ss_cold |
-| in minus tail_a at codes 5 and 20 (in_tail) | at least 118 mV | 131 mV | ff_hot, code 5 |
+| undershoot after the pulse (undershoot) | at most 1 mV | 0.92 mV | ff_hot |
+| return to baseline (return_fast) | at most 250 ns | 208 ns | ff_hot |
+| tail current at code 255 against 255 / 20 of code 20 (tail_full_code) | -5 to +5 % | -4.26 % | ss_cold |
+| in minus tail_a at codes 5 and 20 (in_tail) | at least 118 mV | 133 mV | ff_hot, code 5 |
 | model charge gain against transistors (model_gain) | at most 5 % | 1.19 % | ff_hot |
-| model charge gain (model_charge_gain) | at least 16 mV | 20.10 mV | ss_cold |
-| model peaking time (model_peaking) | at most 100 ns | 28.3 ns | ff_hot |
+| model charge gain (model_charge_gain) | at least 16 mV | 20.33 mV | ss_cold |
+| model peaking time (model_peaking) | at most 100 ns | 28.5 ns | ff_hot |
 
-Against the run before the tails were isolated, the baseline shift at ff_hot
-rose from 25.4 to 26.9 mV, so its margin to the 30 mV limit fell from 4.6 to
-3.1 mV, and the power stayed at 8.00 uW (8.01 uW before). The drawn bias_trim
-and the wires between the leaves taken from the macro's extraction moved the
-other rows. Against the run with bias_trim as its schematic and the earlier
-wire estimates, the gain at ss_cold rose from 19.45 to 19.98 mV, the return at
-ff_hot from 207 to 214 ns and the undershoot there from 0.73 to 0.95 mV, and
-the code-255 margin fell from 49.5 to 47.6 deg. The whole run took 25 minutes
-on four cores (90 CPU-minutes), with the three circuit faults.
+The DAC LSB error is the held code's full scale as the tails sink it at code
+255 in normal mode, at their rest, after a trim at tt that reads idac_mon at
+0.15 V. It misses 5 % at ss_cold in one sample of 30 and stands in
+signoff/pending with its three attempts: from tt the full scale moves by
+-3.2 % to ss_cold and +2.7 % to ff_hot on average, with a sigma of 0.8 % that
+follows each sample's error before trim.
 
 The DAC's outputs are self-cascoded composites whose tops sit at the tails, so
-the stacks and their drawn wiring no longer load the tails, and vref_k at
-0.35 V lifts the tails by 60 mV, so that the composites stay current sources at
-code 255. The pulse returns in 117 to 214 ns with 0.37 to 0.95 mV of
-undershoot, against 340 to 521 ns and 2.2 to 3.3 mV before. At code 255 the
-tails rest at 104 to 216 mV, and the DAC gives 2.9 to 4.2 % less than 255 / 20
-times its code-20 current, against 4.7 to 16.6 % before. doc/design_notes.rst
-records the steps.
+the stacks and their drawn wiring do not load the tails, and vref_k at 0.35 V
+keeps the tails above the composites' knee. Each branch has one top, whose
+drain is switched to its tail in normal mode or to idac_mon in test mode, so
+the trim reads the devices that feed the tails. The pulse returns in 137 to
+208 ns with 0.46 to 0.92 mV of undershoot. At code 255 the tails rest at 104
+to 216 mV, and the DAC gives 2.8 to 4.3 % less than 255 / 20 times its
+code-20 current. doc/design_notes.rst records the steps.
 
 Each drawn leaf is signed off by its own configuration (DRC, LVS, extraction
 and a bench of the leaf alone):
 
 | leaf | configuration | function row | result (extracted) | area | wiring |
 |---|---|---|---|---|---|
-| csa_core | signoff/csa_core.toml | 1000 electrons return within 1000 ns | 202 ns at ff_hot | 967 um2 | 63 fF |
+| csa_core | signoff/csa_core.toml | 1000 electrons return within 1000 ns | 201 ns at ff_hot | 967 um2 | 63 fF |
 | dac8 | signoff/dac8.toml | code 20 less code 0, 15 to 25 nA | 20.8 to 21.2 nA | 18,830 um2 | 2,774 fF |
 | pmos_sf | signoff/pmos_sf.toml | gain at 1 MHz, at least 0.9 | 0.991 at ss_cold | 69.4 um2 | 4.2 fF |
 | bias_trim | signoff/bias_trim.toml | current of an M3 copy at 0.35 V of Vsd, 3.6 to 4.4 uA | 3.93 to 4.01 uA | 10,897 um2 | 2,620 fF |
@@ -108,7 +106,7 @@ pulse bench on its extraction.
 
 | macro row | limit | result (macro extracted) | where |
 |---|---|---|---|
-| return of 1000 electrons at 30 fF, code 20 (macro_function) | at most 1000 ns | 220 ns | ff_hot |
+| return of 1000 electrons at 30 fF, code 20 (macro_function) | at most 1000 ns | 213 ns | ff_hot |
 | area (macro_area) | reported | 50,830 um2, 260.8 by 194.9 um | |
 
 Magic's extraction of the macro holds 17,145 devices, which the merge turns
@@ -120,11 +118,10 @@ Both sets are in the datasheet's Macro section.
 
 `make crossings` runs the pulse, the rest points and the margins at the
 crossings. At ff with resistors and capacitors wcs, 1.14 V and 70 C the pulse
-returns in 246 ns with 0.47 mV of undershoot and the margin at codes 120 and
-255 is at least 51.6 deg. At ss, 1.26 V and 0 C, at ss, 1.14 V and 70 C and at
-ff, 1.14 V and 70 C the pulse returns within 209 ns. At ff, 1.26 V and 0 C it
-returns in 292 ns, beyond the 250 ns of return_fast, which stands in
-signoff/pending with its attempts.
+returns in 247 ns with 0.62 mV of undershoot and the margin at codes 120 and
+255 is at least 51.8 deg. At ss, 1.26 V and 0 C, at ss, 1.14 V and 70 C and at
+ff, 1.14 V and 70 C the pulse returns within 218 ns, and at ff, 1.26 V and 0 C
+in 201 ns with 0.90 mV of undershoot.
 
 The model rows come from the bench model (`python3 -m model.bench`), which
 runs the transistor pulse and pin-level runs of the channel around csa_core at
@@ -242,7 +239,9 @@ a run, nothing else running). Each run includes signoff's extraction and match
 of dac8 and bias_trim. The pulse run took 17.8 s with dac8, pmos_sf and
 bias_trim as schematics, and stays within twice that. Of its 27.2 s here, the
 deck itself takes 17.6 s. The rest bench steps the DAC into test mode by two
-transients of 40 us.
+transients of 40 us. The times come from the drawing before dac8's tops were
+shared, apart from the trim bench, which now runs every case in the whole
+channel and was timed once at ss_cold with two other runs on the machine.
 
 | bench | time |
 |---|---|
@@ -255,8 +254,8 @@ transients of 40 us.
 | stability | 22.3 s |
 | stability_high_code | 18.4 s |
 | startup | 42.2 s |
-| trim | 31.7 s |
+| trim | about 60 s |
 
-A whole CI run (.ci/run on a clean clone with an empty HOME) took 13.4
-minutes on 8 cores and 73 CPU-minutes, with 282 tests, the six configurations,
+A whole CI run (.ci/run on a clean clone with an empty HOME) took 22.0
+minutes on 8 cores and 126 CPU-minutes, with 294 tests, the six configurations,
 the model bench at four corners and the six planted faults.
