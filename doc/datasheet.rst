@@ -465,7 +465,10 @@ DAC accuracy over 100 samples
 ``make trim-record`` runs the trim bench over 100 mismatch samples at each
 corner, with each sample trimmed at typical by the procedure above and its
 code held at the corner (dac8 and bias_trim extracted). Its summary is
-doc/records/trim_record.txt.
+doc/records/trim_record.txt. The record below was made before the full scale
+was read at the tails and before dac8's tops were shared, with the full scale
+read at idac_mon held at 0.23 V, and has not been run again. The sign-off's 30
+samples at the tails give the figures of the electrical characteristics.
 
 .. list-table::
    :header-rows: 1

@@ -136,12 +136,12 @@ and MK2's drains exchanged in csa_core and a bit unit tapped on its
 neighbour's drain in dac8, each caught by its leaf's lvs, and the labels of
 vref_k and idac_mon exchanged at the macro's edge, caught by the macro's lvs.
 
-Over 100 mismatch samples (`make trim-record`, doc/records/trim_record.txt,
-dac8 and bias_trim extracted) the LSB error after trim is at most 1.83 % at
-tt, 3.77 % at ss_cold and 3.55 % at ff_hot, with sigmas of 0.39, 0.93 and
-0.89 %. Every one of the 300 results is within the 4 % aimed for. The
-full-scale change at idac_mon from 0.15 to 0.35 V is 1.36 to 3.17 %, against
-the 1 % aimed for.
+The record of 100 mismatch samples (`make trim-record`,
+doc/records/trim_record.txt) predates the full scale read at the tails and the
+shared tops: it reads idac_mon held at 0.23 V and was not run again. Over the
+30 samples of the sign-off the LSB error after trim is at most 1.70 % at tt,
+5.37 % at ss_cold and 4.99 % at ff_hot, and the full-scale change at idac_mon
+from 0.15 to 0.35 V is 1.46 to 3.21 %, against the 1 % aimed for.
 
 doc/datasheet.rst is the integrator's reference. What is not met or not built
 yet is listed in signoff/pending, which CI prints.
