@@ -350,6 +350,14 @@ def test_monitor_case_from_rest_steps_dac_test():
     assert f"tran {bench.TEST_STEP_S:g} {bench.STOP_S}" in text
 
 
+def test_tails_case_after_a_step_from_rest_holds_normal_mode():
+    text = bench.deck("header.sp", "netlist.sp", [("monitor", 255, 0.15), ("tails", 255, None)], 16, 1.2,
+                      from_rest=True)
+    step = text.index("alter @vtest[pwl] = [ 0 0 1e-06 0 2e-06 1.2 ]")
+    back = text.index("alter @vtest[pwl] = [ 0 0 1 0 ]")
+    assert step < back < text.index("wrdata tails.txt sink")
+
+
 def test_failed_run_is_taken_again_from_rest(tmp_path, monkeypatch):
     decks = []
 

@@ -92,6 +92,8 @@ def deck(header_path, netlist_path, cases, trim, vdd, stop=STOP_S, from_rest=Fal
         runs += [f"alterparam code = {code}", f"alterparam vmon = {level if test else HOLD_V}",
                  f"alterparam dac_test = {int(test and not from_rest)}", "reset"]
         if not test:
+            # a step of dac_test altered for an earlier case outlives the reset
+            runs += ["alter @vtest[pwl] = [ 0 0 1 0 ]"] if from_rest else []
             runs += [f"tran {STEP_S} {stop}", f"let sink = -({meters})", f"wrdata {name}.txt sink"]
         elif not from_rest:
             runs += [f"tran {STEP_S} {stop}", f"wrdata {name}.txt i(vmon)"]
