@@ -256,6 +256,6 @@ channel and was timed once at ss_cold with two other runs on the machine.
 | startup | 42.2 s |
 | trim | about 60 s |
 
-A whole CI run (.ci/run on a clean clone with an empty HOME) took 22.0
-minutes on 8 cores and 126 CPU-minutes, with 294 tests, the six configurations,
+A whole CI run (.ci/run on a clean clone with an empty HOME) took 22.2
+minutes on 8 cores and 129 CPU-minutes, with 295 tests, the six configurations,
 the model bench at four corners and the six planted faults.
